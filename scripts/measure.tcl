@@ -3,6 +3,7 @@
 namespace eval measure {
     variable boltzmann 1.380649e-23
     variable pi 3.14159265358979
+    variable output stdout
 }
 
 # tables written by ngspice's wrdata with wr_singlescale and wr_vecnames;
@@ -147,7 +148,10 @@ proc measure::crossing {times values level direction {start -1e30}} {
             set rising [expr {$previous_value < $level && $value >= $level}]
             set falling [expr {$previous_value > $level && $value <= $level}]
             if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
-                return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+                set at [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+                if {$at > $start} {
+                    return $at
+                }
             }
         }
         set previous_time $time
@@ -294,5 +298,6 @@ proc measure::phase_margin_deg {frequencies gains} {
 
 # figures printed the way the sign-off tool reads them
 proc measure::report {name value} {
-    puts [format "%s = %.6g" $name $value]
+    variable output
+    puts $output [format "%s = %.6g" $name $value]
 }

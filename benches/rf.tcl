@@ -1,0 +1,173 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/rf.tcl sparam|noise|esd, from the project's root under signoff
+
+source [file join [file dirname [info script]] .. scripts post.tcl]
+
+namespace eval rf {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc rf::setting {name} {
+    if {![info exists ::env($name)]} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc rf::fixture {} {
+    return {
+* rails through 0.2 ohm, vref and its 10 ohm source
+Vcc vcc_s 0 {vdd}
+Rcc vcc_s vcc 0.2
+Vdl vddl_s 0 {vddl}
+Rdl vddl_s vddl 0.2
+Vref vref_s 0 1.2
+Rref vref_s vref 10
+
+* clock input idle behind its 50 ohm source
+Vclk clk_s 0 0
+Rclk clk_s clk 50
+
+* static stand-ins for the trim logic's outputs
+.param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 searching=1
+Vc5 code5 0 {c5*vddl}
+Vc4 code4 0 {c4*vddl}
+Vc3 code3 0 {c3*vddl}
+Vc2 code2 0 {c2*vddl}
+Vc1 code1 0 {c1*vddl}
+Vc0 code0 0 {c0*vddl}
+Vcal cal_en 0 {searching*vddl}
+Vdone calib_done_i 0 {(1-searching)*vddl}
+
+* pin loads
+Cdone calib_done 0 20f
+Cc5 code_out5 0 20f
+Cc4 code_out4 0 20f
+Cc3 code_out3 0 20f
+Cc2 code_out2 0 20f
+Cc1 code_out1 0 20f
+Cc0 code_out0 0 20f
+
+XA rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
++ vcc vddl vref 0 clk_int rst_n cmp code5 code4 code3 code2 code1 code0 cal_en calib_done_i
++ gurwave_analog
+}
+}
+
+# the six decisions of the trim at dc, then cal_en low at the code found
+proc rf::search {} {
+    set lines [list "let code = 0"]
+    foreach weight {32 16 8 4 2 1} {
+        lappend lines "let trial = code + $weight" "let rest = trial"
+        foreach bit {5 4 3 2 1 0} {
+            set value [expr {1 << $bit}]
+            lappend lines "let b$bit = floor(rest/$value)" "let rest = rest - $value*b$bit" "alterparam c$bit=\$&b$bit"
+        }
+        lappend lines "reset" "op" "if v(xa.sense) < v(xa.half)" "  let code = trial" "end"
+    }
+    lappend lines "let rest = code"
+    foreach bit {5 4 3 2 1 0} {
+        set value [expr {1 << $bit}]
+        lappend lines "let b$bit = floor(rest/$value)" "let rest = rest - $value*b$bit" "alterparam c$bit=\$&b$bit"
+    }
+    lappend lines "alterparam searching=0" "reset" "op" "let dac_node = v(xa.xbias.dac)" \
+        "echo \"code = \$&code\"" "echo \"dac_node_v = \$&dac_node\""
+    join $lines "\n"
+}
+
+proc rf::analysis {bench} {
+    switch -- $bench {
+        sparam {
+            return [list {
+Vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+} {
+sp lin 239 1g 120g
+wrdata sparam.dat s_1_1 s_2_1 s_1_2 s_2_2
+}]
+        }
+        noise {
+            return [list {
+.options sparse
+Vsource source 0 dc 0 ac 1
+Rsource source rf_in 50
+Rload rf_out 0 50
+} {
+noise v(rf_out) Vsource lin 15 57g 64g
+setplot noise1
+wrdata noise.dat inoise_spectrum
+}]
+        }
+        esd {
+            return [list {
+Vsource source 0 dc 0 ac 1
+Rsource source rf_in 50
+Rload rf_out 0 50
+} {
+ac dec 20 10meg 5g
+wrdata esd.dat v(xa.b1) v(rf_in)
+}]
+        }
+        default {
+            error "no rf bench $bench"
+        }
+    }
+}
+
+proc rf::deck {bench} {
+    variable root
+    lassign [analysis $bench] elements commands
+    return [join [list \
+        "gurwave $bench at the trimmed code" \
+        ".include [setting SIGNOFF_HEADER]" \
+        ".include [setting SIGNOFF_NETLIST]" \
+        ".include $root/spice/gurwave_analog.spice" \
+        [fixture] $elements \
+        ".control" "set wr_singlescale" "set wr_vecnames" [search] $commands ".endc" ".end"] "\n"]
+}
+
+# ngspice's own error lines void the run
+proc rf::simulate {name text} {
+    set deck [file join $post::folder $name.sp]
+    set log [file join $post::folder $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set failed [catch {exec ngspice -b $deck >& $log}]
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {$failed} {
+        error "ngspice failed on $deck, see $log"
+    }
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|aborted|no such command|undefined parameter|unable to open} $line]} {
+            error "$log: $line"
+        }
+    }
+    return $output
+}
+
+proc rf::printed {output name} {
+    if {![regexp -line "^$name = (\\S+)" $output -> value] || ![string is double -strict $value]} {
+        error "the run printed no $name"
+    }
+    return $value
+}
+
+proc rf::main {bench} {
+    set post::folder [setting SIGNOFF_DIR]
+    set output [simulate $bench [deck $bench]]
+    measure::report code [printed $output code]
+    measure::report dac_node_v [printed $output dac_node_v]
+    post::$bench
+}
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh benches/rf.tcl sparam|noise|esd"
+    exit 2
+}
+if {[catch {rf::main [lindex $argv 0]} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,214 @@
+#!/usr/bin/env tclsh
+# usage: tclsh scripts/post.tcl BENCH [RUN_FOLDER]
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval post {
+    variable folder .
+    variable band_low 57e9
+    variable band_high 64e9
+}
+
+proc post::table {name} {
+    variable folder
+    measure::read_table [file join $folder $name]
+}
+
+proc post::temperature {} {
+    if {![info exists ::env(SIGNOFF_TEMP)]} {
+        error "SIGNOFF_TEMP is not set"
+    }
+    return $::env(SIGNOFF_TEMP)
+}
+
+proc post::sparam {} {
+    variable band_low
+    variable band_high
+    set data [table sparam.dat]
+    set frequencies [measure::column $data frequency]
+    set s11 [measure::complex_column $data s_1_1]
+    set s21 [measure::complex_column $data s_2_1]
+    set s12 [measure::complex_column $data s_1_2]
+    set s22 [measure::complex_column $data s_2_2]
+
+    set s21_db {}
+    set s11_db {}
+    set k_values {}
+    set delta_values {}
+    foreach a $s11 b $s21 c $s12 d $s22 {
+        lappend s21_db [measure::db20 [measure::cabs $b]]
+        lappend s11_db [measure::db20 [measure::cabs $a]]
+        lassign [measure::stability $a $c $b $d] k delta
+        lappend k_values $k
+        lappend delta_values $delta
+    }
+    measure::report s21_min_db [measure::worst min [measure::in_band $frequencies $s21_db $band_low $band_high]]
+    measure::report s11_max_db [measure::worst max [measure::in_band $frequencies $s11_db $band_low $band_high]]
+    measure::report k_min [measure::worst min [measure::in_band $frequencies $k_values 1e9 120e9]]
+    measure::report delta_max [measure::worst max [measure::in_band $frequencies $delta_values 1e9 120e9]]
+    measure::report s21_centre_db [lindex [measure::in_band $frequencies $s21_db 60.5e9 60.5e9] 0]
+}
+
+proc post::noise {} {
+    variable band_low
+    variable band_high
+    set data [table noise.dat]
+    set figures {}
+    foreach inoise [measure::column $data inoise_spectrum] {
+        lappend figures [measure::noise_figure_db $inoise [temperature] 50.0]
+    }
+    set frequencies [measure::column $data frequency]
+    measure::report nf_max_db [measure::worst max [measure::in_band $frequencies $figures $band_low $band_high]]
+}
+
+proc post::esd {} {
+    set data [table esd.dat]
+    set ratios {}
+    foreach base [measure::complex_column $data v(xa.b1)] pad [measure::complex_column $data v(rf_in)] {
+        lappend ratios [measure::db20 [expr {[measure::cabs $base] / [measure::cabs $pad]}]]
+    }
+    set frequencies [measure::column $data frequency]
+    measure::report transfer_max_db [measure::worst max [measure::in_band $frequencies $ratios 10e6 5e9]]
+}
+
+proc post::coupler {} {
+    set data [table coupler.dat]
+    set frequencies [measure::column $data frequency]
+    set loss {}
+    foreach s21 [measure::complex_column $data s_2_1] {
+        lappend loss [measure::db20 [measure::cabs $s21]]
+    }
+    measure::report insertion_loss_db [expr {-[lindex [measure::in_band $frequencies $loss 60.5e9 60.5e9] 0]}]
+    measure::report rejection_db [measure::worst max [measure::in_band $frequencies $loss 10e6 5e9]]
+}
+
+proc post::refloop {} {
+    set data [table refloop.dat]
+    measure::report phase_margin_deg [measure::phase_margin_deg [measure::column $data frequency] [measure::complex_column $data T]]
+}
+
+# clock period from the last two rising edges before the given time
+proc post::clock_period {times clock level before} {
+    set edges {}
+    set start -1e30
+    while {1} {
+        if {[catch {measure::crossing $times $clock $level rise $start} edge] || $edge > $before} break
+        lappend edges $edge
+        set start $edge
+    }
+    if {[llength $edges] < 2} {
+        error "fewer than two clock edges before $before"
+    }
+    expr {[lindex $edges end] - [lindex $edges end-1]}
+}
+
+proc post::cal {} {
+    set data [table cal.dat]
+    set times [measure::column $data time]
+    set level [expr {0.5 * [lindex [measure::column $data v(vddl)] end]}]
+    set reset [measure::crossing $times [measure::column $data v(rst_n)] $level rise]
+    set done [measure::crossing $times [measure::column $data v(calib_done)] $level rise $reset]
+    set period [clock_period $times [measure::column $data v(clk)] $level $done]
+    measure::report calib_cycles [expr {($done - $reset) / $period}]
+
+    set at [expr {$done + 200e-9}]
+    set collector [measure::value_at $times [measure::column $data ic1] $at]
+    set target [measure::value_at $times [measure::column $data i_target] $at]
+    if {$target <= 0} {
+        error "target current $target"
+    }
+    measure::report ic_error_pct [expr {100.0 * abs($collector - $target) / $target}]
+    measure::report ic1_ma [expr {1e3 * $collector}]
+    measure::report target_ma [expr {1e3 * $target}]
+    measure::report code [code_at $data $times $level $at]
+}
+
+proc post::code_at {data times level at} {
+    set code 0
+    foreach bit {5 4 3 2 1 0} {
+        if {[measure::value_at $times [measure::column $data v(code_out$bit)] $at] > $level} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+proc post::chain {} {
+    set data [table chain.dat]
+    set times [measure::column $data time]
+    set level [expr {0.5 * [lindex [measure::column $data v(vddl)] end]}]
+    set done [measure::crossing $times [measure::column $data v(calib_done)] $level rise]
+    set tone [measure::column $data v(tone)]
+    set peak [measure::worst max [lmap value $tone {expr {abs($value)}}]]
+    if {$peak == 0} {
+        error "no tone"
+    }
+    set start [measure::crossing $times [lmap value $tone {expr {abs($value)}}] [expr {0.01 * $peak}] rise]
+    if {$start < $done + 100e-9} {
+        error "tone starts [expr {($start - $done) * 1e9}] ns after calib_done, under 100 ns"
+    }
+    set end [lindex $times end]
+    if {$end - $start < 2e-9} {
+        error "tone lasts [expr {($end - $start) * 1e9}] ns, under 2 ns"
+    }
+    set source [measure::tone_amplitude $times $tone 60.5e9 [expr {$end - 1e-9}] $end]
+    set output [measure::tone_amplitude $times [measure::column $data v(rf_out)] 60.5e9 [expr {$end - 1e-9}] $end]
+    measure::report gain_db [expr {10.0 * log10(($output ** 2 / 200.0) / ($source ** 2 / 400.0))}]
+
+    set power {}
+    foreach vcc [measure::column $data v(vcc_s)] icc [measure::column $data i(vcc)] vddl [measure::column $data v(vddl_s)] idd [measure::column $data i(vdl)] {
+        lappend power [expr {-($vcc * $icc + $vddl * $idd)}]
+    }
+    measure::report power_mw [expr {1e3 * [measure::mean $times $power [expr {$start - 100e-9}] $start]}]
+    measure::report tone_delay_ns [expr {1e9 * ($start - $done)}]
+}
+
+# lowest rail at reset release over the three orders of one ramp
+proc post::por {} {
+    foreach ramp {fast slow} {
+        set lowest_vcc {}
+        set lowest_vddl {}
+        foreach order {together vcc_first vddl_first} {
+            set data [table por_${ramp}_${order}.dat]
+            lassign [release $data] vcc vddl
+            lappend lowest_vcc $vcc
+            lappend lowest_vddl $vddl
+        }
+        measure::report vcc_release_${ramp}_v [measure::worst min $lowest_vcc]
+        measure::report vddl_release_${ramp}_v [measure::worst min $lowest_vddl]
+    }
+}
+
+# rails at the first time rst_n rises through half of vddl, once vddl is above 0.3 V
+proc post::release {data} {
+    set times [measure::column $data time]
+    set vcc [measure::column $data v(vcc)]
+    set vddl [measure::column $data v(vddl)]
+    set margin {}
+    foreach reset [measure::column $data v(rst_n)] logic $vddl {
+        lappend margin [expr {$logic < 0.3 ? -1.0 : $reset - 0.5 * $logic}]
+    }
+    set at [measure::crossing $times $margin 0.0 rise]
+    list [measure::value_at $times $vcc $at] [measure::value_at $times $vddl $at]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh scripts/post.tcl BENCH \[RUN_FOLDER\]"
+        exit 2
+    }
+    set bench [lindex $argv 0]
+    if {[llength $argv] == 2} {
+        set post::folder [lindex $argv 1]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set post::folder $env(SIGNOFF_DIR)
+    }
+    if {[info commands post::$bench] eq ""} {
+        puts stderr "no bench $bench"
+        exit 2
+    }
+    if {[catch {post::$bench} message]} {
+        puts stderr "$bench: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,18 @@
+* input match from the coupler's isolated port to the first-stage bases
+
+.subckt match_in iso b1 vb vss
+
+* dc block, 500 ff
+* kept large because a smaller series c costs noise figure, and the
+* shunt inductor still holds the transfer to b1 near -28 db at 5 ghz
+XC1 iso b1 cap_cmim w=18.204u l=18.204u
+
+* shunt inductor, tunes out the base capacitance of q1 at 60.5 ghz
+X1 b1 vb ind_q15 l=135p
+
+* vb decoupling, 5 pf
+* the bias dac feeds vb through its own rc, so this cap also sets that
+* time constant together with the feed resistor
+XC2 vb vss cap_cmim w=57.682u l=57.682u
+
+.ends match_in
