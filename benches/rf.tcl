@@ -63,7 +63,7 @@ proc rf::search {} {
             set value [expr {1 << $bit}]
             lappend lines "let b$bit = floor(rest/$value)" "let rest = rest - $value*b$bit" "alterparam c$bit=\$&b$bit"
         }
-        lappend lines "reset" "op" "if v(xa.sense) < v(xa.half)" "  let code = trial" "end"
+        lappend lines "reset" "op" "let sense_v = v(xa.sense)" "let half_v = v(xa.half)" "echo \"trial \$&trial sense \$&sense_v half \$&half_v\"" "if sense_v < half_v" "  let code = trial" "end"
     }
     lappend lines "let rest = code"
     foreach bit {5 4 3 2 1 0} {
@@ -94,7 +94,7 @@ Rsource source rf_in 50
 Rload rf_out 0 50
 } {
 noise v(rf_out) Vsource lin 15 57g 64g
-setplot noise1
+setplot previous
 wrdata noise.dat inoise_spectrum
 }]
         }
@@ -133,7 +133,10 @@ proc rf::simulate {name text} {
     set channel [open $deck w]
     puts $channel $text
     close $channel
+    set here [pwd]
+    cd $post::folder
     set failed [catch {exec ngspice -b $deck >& $log}]
+    cd $here
     set channel [open $log r]
     set output [read $channel]
     close $channel

@@ -72,19 +72,24 @@ proc post::esd {} {
 }
 
 proc post::coupler {} {
-    set data [table coupler.dat]
-    set frequencies [measure::column $data frequency]
+    set band [table coupler_band.dat]
     set loss {}
-    foreach s21 [measure::complex_column $data s_2_1] {
-        lappend loss [measure::db20 [measure::cabs $s21]]
+    foreach s21 [measure::complex_column $band s_2_1] {
+        lappend loss [expr {-[measure::db20 [measure::cabs $s21]]}]
     }
-    measure::report insertion_loss_db [expr {-[lindex [measure::in_band $frequencies $loss 60.5e9 60.5e9] 0]}]
-    measure::report rejection_db [measure::worst max [measure::in_band $frequencies $loss 10e6 5e9]]
+    measure::report insertion_loss_db [lindex [measure::in_band [measure::column $band frequency] $loss 60.5e9 60.5e9] 0]
+
+    set low [table coupler_low.dat]
+    set transfer {}
+    foreach s21 [measure::complex_column $low s_2_1] {
+        lappend transfer [measure::db20 [measure::cabs $s21]]
+    }
+    measure::report rejection_db [measure::worst max [measure::in_band [measure::column $low frequency] $transfer 10e6 5e9]]
 }
 
 proc post::refloop {} {
     set data [table refloop.dat]
-    measure::report phase_margin_deg [measure::phase_margin_deg [measure::column $data frequency] [measure::complex_column $data T]]
+    measure::report phase_margin_deg [measure::phase_margin_deg [measure::column $data frequency] [measure::complex_column $data loop_gain]]
 }
 
 # clock period from the last two rising edges before the given time
@@ -106,7 +111,7 @@ proc post::cal {} {
     set data [table cal.dat]
     set times [measure::column $data time]
     set level [expr {0.5 * [lindex [measure::column $data v(vddl)] end]}]
-    set reset [measure::crossing $times [measure::column $data v(rst_n)] $level rise]
+    set reset [measure::crossing $times [measure::column $data rst_n] $level rise]
     set done [measure::crossing $times [measure::column $data v(calib_done)] $level rise $reset]
     set period [clock_period $times [measure::column $data v(clk)] $level $done]
     measure::report calib_cycles [expr {($done - $reset) / $period}]

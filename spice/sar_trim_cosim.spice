@@ -5,9 +5,11 @@
 * + sim_args=["$ROOT/build/logic/sar_trim_cosim.vvp"]
 .subckt sar_trim_cosim clk rst_n cmp code5 code4 code3 code2 code1 code0 cal_en calib_done vddl vss
 
-* analog to logic
+* analog to logic, one threshold
+* an unknown band between two thresholds makes every rising clock two posedges
+* in icarus (0 to x, then x to 1), so the search ran at twice the clock
 Ain [clk rst_n cmp] [dclk drst_n dcmp] logic_in
-.model logic_in adc_bridge(in_low={0.35*vddl} in_high={0.65*vddl} rise_delay=10p fall_delay=10p)
+.model logic_in adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=10p fall_delay=10p)
 
 Atrim [dclk drst_n dcmp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dcal_en dcalib_done] sar_trim_vvp
 

@@ -19,9 +19,9 @@ Vunity unity 0 dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 ac dec 50 10 100meg
-let T = v(one)
-wrdata one_pole.dat T
-let T = v(two)
-wrdata two_pole.dat T
+let loop_gain = v(one)
+wrdata one_pole.dat loop_gain
+let loop_gain = v(two)
+wrdata two_pole.dat loop_gain
 .endc
 .end

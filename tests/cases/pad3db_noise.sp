@@ -12,11 +12,11 @@ set wr_singlescale
 set wr_vecnames
 option temp=16.85
 noise v(out) Vsource lin 15 57g 64g
-setplot noise1
+setplot previous
 wrdata noise_290k.dat inoise_spectrum
 option temp=85
 noise v(out) Vsource lin 15 57g 64g
-setplot noise3
+setplot previous
 wrdata noise_358k.dat inoise_spectrum
 .endc
 .end

@@ -1,0 +1,54 @@
+refloop: loop gain of the bias_dac reference ota, broken between ota_out and gref
+
+vcc_src vcc_in 0 {vdd}
+rvcc vcc_in vcc 0.2
+vddl_src vddl_in 0 {vddl}
+rvddl vddl_in vddl 0.2
+vref_src vref_in 0 1.2
+rvref vref_in vref 10
+
+* code 32, search running
+vcode5 code5 0 {vddl}
+vcode4 code4 0 0
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+vcal cal_en 0 {vddl}
+
+xdac code5 code4 code3 code2 code1 code0 cal_en vref vb ota_out gref vcc vddl 0 bias_dac
+
+* rf side of vb: 2 pF of decoupling (3 pF with the cell's own) and 36 base currents
+cvb vb 0 2p
+rvb vb 0 50k
+
+* tian probe, dc closed: vprobe in series, iprobe into the ota side
+vprobe gref ota_out dc 0 ac 0
+iprobe 0 ota_out dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save all
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 20 1 10g
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 1 10g
+
+* middlebrook's voltage and current return ratios, combined into the return ratio t
+let tv = -ac1.v(ota_out) / ac1.v(gref)
+let ti = 1 / (-ac2.i(vprobe)) - 1
+let t = (tv*ti - 1) / (tv + ti + 2)
+
+* t is positive at low frequency for negative feedback
+let loop_gain = t
+wrdata refloop.dat loop_gain
+
+let tmag = abs(t)
+meas ac dc_gain_db find vdb(t) at=10
+meas ac unity_hz when tmag=1 cross=last
+.endc
+
+.end
