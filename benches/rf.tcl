@@ -105,7 +105,7 @@ Rsource source rf_in 50
 Rload rf_out 0 50
 } {
 ac dec 20 10meg 5g
-wrdata esd.dat v(xa.b1) v(rf_in)
+wrdata esd.dat v(xa.b1) v(rf_in) v(source)
 }]
         }
         default {

@@ -61,14 +61,19 @@ proc post::noise {} {
     measure::report nf_max_db [measure::worst max [measure::in_band $frequencies $figures $band_low $band_high]]
 }
 
+# pad to first base, and the pad against the source's open-circuit voltage,
+# which the coupler's lines hold near ground below the band
 proc post::esd {} {
     set data [table esd.dat]
-    set ratios {}
-    foreach base [measure::complex_column $data v(xa.b1)] pad [measure::complex_column $data v(rf_in)] {
-        lappend ratios [measure::db20 [expr {[measure::cabs $base] / [measure::cabs $pad]}]]
-    }
     set frequencies [measure::column $data frequency]
-    measure::report transfer_max_db [measure::worst max [measure::in_band $frequencies $ratios 10e6 5e9]]
+    set transfer {}
+    set pad {}
+    foreach base [measure::complex_column $data v(xa.b1)] node [measure::complex_column $data v(rf_in)] source [measure::complex_column $data v(source)] {
+        lappend transfer [measure::db20 [expr {[measure::cabs $base] / [measure::cabs $node]}]]
+        lappend pad [measure::db20 [expr {[measure::cabs $node] / [measure::cabs $source]}]]
+    }
+    measure::report transfer_max_db [measure::worst max [measure::in_band $frequencies $transfer 10e6 5e9]]
+    measure::report pad_voltage_max_db [measure::worst max [measure::in_band $frequencies $pad 10e6 5e9]]
 }
 
 proc post::coupler {} {

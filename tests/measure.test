@@ -113,6 +113,11 @@ test highpass-transfer {series 100 fF into 50 ohm reads -16.18 dB at 5 GHz} -bod
     near [dict get $result transfer_max_db] -16.1835 0.01
 } -result 1
 
+test highpass-pad {a 1 nH shunt behind 50 ohm holds the pad to -4.94 dB of the source at 5 GHz} -body {
+    set result [figures esd [staged [list [file join $scratch esd.dat] esd.dat]]]
+    near [dict get $result pad_voltage_max_db] -4.9378 0.01
+} -result 1
+
 test loop-one-pole {a one-pole loop of 100 has 90.57 degrees of margin} -body {
     set result [figures refloop [staged [list [file join $scratch one_pole.dat] refloop.dat]]]
     near [dict get $result phase_margin_deg] 90.573 0.2
