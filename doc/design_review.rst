@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A global 0.5 ps step over the chain transient is about 6 million steps.
      - medium
      - The chain deck's step is coarse outside the tone window, and a pulse source forces points every 0.25 ps inside it only.
-     - chain bench, 3.3 minutes at tt
+     - chain bench, about 3 minutes a run
    * - 10
      - The coupler's odd mode sees a Q of only 15 (1 - k), so the double pass loses about 1.8 to 2.0 dB whatever the section count.
      - medium
@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 11
      - At slow and 85 C the trimmed current is 2.2 mA and the noise figure estimate 7.0 to 7.5 dB, so the 6.8 dB target was unsupported.
      - medium
-     - Every RF budget is to be closed at slow, 85 C and 64 GHz. The first cut reads 8.8 dB there in the RF helper runs, above the limit, because fT at 0.18 mA a unit is near 100 GHz. Closed with the corners.
+     - Every RF budget is to be closed at slow, 85 C and 64 GHz. The first cut reads 8.82 dB there (signoff run, bench noise), above the limit, because fT at 0.18 mA a unit is near 100 GHz. Closed with the corners.
      - row nf at slow and 85 C, in the whole signoff run
    * - 12
      - The mixer's input (100 ohm in parallel with 25 fF) against a 50 ohm output costs about 0.9 dB, so the chain gain reads below S21.
@@ -100,5 +100,10 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 18
      - A slow logic-rail ramp releases the reset near vddl of 1.0 V, and the 1.6 us trim then decides every bit there, below the characterised range, with the level shifters at little overdrive at slow and -40 C.
      - medium
-     - The level shifters of bias_dac are sized to switch fully at vddl of 0.95 V at slow and -40 C (a DC run of the bias cells gave the same currents at 0.95 V and 1.14 V). The trim at the reset's highest release thresholds of both rails together at slow is the project row bias_error_low_rails.
+     - The level shifters of bias_dac are sized to switch fully at vddl of 0.95 V at slow and -40 C (a DC run of the bias cells gave the same currents at 0.95 V and 1.14 V). The reset releases at 1.80 V and 1.00 V on a 1 ms ramp at slow and -40 C, and a trim with both rails held at 1.82 V and 1.02 V there leaves Q1 0.86% from its target at code 34, the code found at the nominal rails.
      - project row bias_error_low_rails
+   * - 19
+     - With the coupler's isolated and through ports swapped, the pad reaches match_in straight along one line, but the transfer from pad to first base still reads -22.7 dB, inside its -15 dB limit, because match_in's high-pass alone rejects the low band.
+     - medium
+     - The esd bench also prints the pad's voltage against the source's open-circuit voltage, which the coupler's lines hold at -13.3 dB at 5 GHz and which the swap raises to 0 dB.
+     - project row pad_shunt, and the planted fault coupler_ports_swapped
