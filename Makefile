@@ -1,11 +1,12 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core bias_dac sense_mirror comparator vref_divider por clock_buffer out_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_trim_cosim.vvp
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
-
-export PDK_ROOT ?= /opt/pdk
-export PDK := ihp-sg13g2
 
 .PHONY: all netlists logic test main signoff clean
 
