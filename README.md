@@ -14,27 +14,31 @@ vcc, vddl, vref ─[por]─ rst_n ───────────────�
 
 ## Results
 
-The figures below are from the schematic (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them), and none is from a layout or a model. Each was made by `signoff sim signoff/gurwave.toml BENCH --corner tt` with the bench named, at 27 C unless the row says otherwise. Rows at the slow and fast corners are run by `signoff run signoff/gurwave.toml`; what they miss is listed in signoff/pending.
+Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them), and none from a layout or a model. All were made by one `signoff run signoff/gurwave.toml` (configuration gurwave) from .ci/run on a clean clone. The typical column is the tt corner at 27 C, and the worst column gives the worst value over the three corners and the temperatures that the row runs at, with where it fell. The rows that are missed stand in signoff/pending.
 
-| Figure | Limit | Value | Bench | Corner |
-|---|---|---|---|---|
-| S21, lowest over 57 to 64 GHz | at least 10 dB | 22.7 dB (19.0 dB at 85 C) | sparam | tt |
-| S11, highest over 57 to 64 GHz | at most -8 dB | -13.8 dB | sparam | tt |
-| Noise figure, highest over 57 to 64 GHz, from .noise | at most 7.5 dB | 5.74 dB (6.95 dB at 85 C) | noise | tt |
-| Rollett K, lowest from 1 to 120 GHz | at least 1 | 7.7 (4.6 at -40 C) | sparam | tt |
-| \|delta\|, highest from 1 to 120 GHz | at most 1 | 0.74 | sparam | tt |
-| Transfer from pad to first base, 10 MHz to 5 GHz | at most -15 dB | -29.2 dB | esd | tt |
-| Phase margin of the DAC reference loop | at least 45 deg | 76.3 deg | refloop | tt |
-| First-stage current against target after the trim | within 5% | 1.05% at -40 C, 1.72% at 85 C | cal | tt |
-| Clock cycles from reset release to calib_done | at most 100 | 80.4 | cal | tt |
-| Transducer gain at 60.5 GHz into the mixer's input | at least 10 dB | 21.3 dB | chain | tt |
-| Supply power after calibration, both rails | at most 28 mW | 20.0 mW | chain | tt |
-| Analog rail at reset release, 1 us and 1 ms ramps | at least 1.7 V | 2.00 V and 1.80 V | por | tt |
-| Logic rail at reset release, 1 us and 1 ms ramps | at least 0.9 V | 1.20 V and 1.00 V | por | tt |
-| Coupler insertion loss at 60.5 GHz, 50 ohm | stretch, at most 2.3 dB | 1.93 dB | coupler | tt |
-| Coupler transfer from 10 MHz to 5 GHz, 50 ohm | stretch, at most -12 dB | -14.3 dB | coupler | tt |
+| Figure | Limit | Bench | Typical | Worst | Where |
+|---|---|---|---|---|---|
+| S21, lowest over 57 to 64 GHz | at least 10 dB | sparam | 22.7 dB | 12.4 dB | slow, 85 C |
+| S11, highest over 57 to 64 GHz | at most -8 dB | sparam | -13.8 dB | -13.3 dB | slow, -40 C |
+| Noise figure, highest over 57 to 64 GHz, from .noise | at most 7.5 dB | noise | 5.74 dB | 8.82 dB, missed | slow, 85 C |
+| Rollett K, lowest from 1 to 120 GHz | at least 1 | sparam | 7.69 | 2.06 | fast, -40 C |
+| \|delta\|, highest from 1 to 120 GHz | at most 1 | sparam | 0.744 | 0.744 | fast, 27 C |
+| Transfer from pad to first base, 10 MHz to 5 GHz | at most -15 dB | esd | -29.2 dB | -28.6 dB | slow, -40 C |
+| Pad against the source's open-circuit voltage, 10 MHz to 5 GHz (project row) | at most -10 dB | esd | -13.3 dB | -13.2 dB | slow, 85 C |
+| Phase margin of the DAC reference loop | at least 45 deg | refloop | 76.3 deg | 73.2 deg | fast, -40 C |
+| First-stage current against target after the trim | within 5% | cal | 1.05% (-40 C), 1.72% (85 C) | 2.22% | fast, 85 C |
+| The same with mismatch, 20 samples a corner | within 5% | cal | | not measured, one run stopped | slow, sample 10 |
+| The same with both rails at 1.82 V and 1.02 V (project row) | within 5% | cal | | 0.86% | slow, -40 C |
+| Clock cycles from reset release to calib_done | at most 100 | cal | 80.4 | 80.7 | fast, 85 C |
+| Transducer gain at 60.5 GHz into the mixer's input | at least 10 dB | chain | 21.3 dB | 11.1 dB | slow, 85 C |
+| Supply power after calibration, both rails | at most 28 mW | chain | 20.0 mW | | |
+| Analog rail at reset release, 1 ms ramp | at least 1.7 V | por | 1.80 V | 1.80 V | slow, 27 C |
+| Logic rail at reset release, 1 ms ramp | at least 0.9 V | por | 1.00 V | 1.00 V | slow, -40 C |
+| Analog and logic rails at reset release, 1 us ramp | at least 1.7 V and 0.9 V | por | 2.00 V and 1.20 V | 1.90 V and 1.14 V | slow, -40 C |
+| Coupler insertion loss at 60.5 GHz, 50 ohm (stretch) | at most 2.3 dB | coupler | 1.93 dB | 2.06 dB | slow |
+| Coupler transfer from 10 MHz to 5 GHz, 50 ohm (stretch) | at most -12 dB | coupler | -14.3 dB | -14.3 dB | slow |
 
-The trimmed code at tt is 32 at 27 C and 35 at 85 C. The trim logic's own supply power is not in ngspice, because d_cosim draws no current, so the power row counts both rails without it.
+On a 1 us ramp the reset releases after both rails have settled, so those rows read the rails themselves. The trimmed code at tt is 32 at 27 C and 35 at 85 C. The trim logic's own supply power is not in ngspice, because d_cosim draws no current, so the power row counts both rails without it. The whole run took 19 minutes on 8 cores.
 
 The inductors are one lumped model of Q 15 at 60.5 GHz, whose series resistance is fixed at 2 pi 60.5 GHz L / 15 and has no temperature coefficient.
 
