@@ -54,23 +54,26 @@ XA rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2 code_out1
 }
 }
 
-# the six decisions of the trim at dc, then cal_en low at the code found
-proc rf::search {} {
-    set lines [list "let code = 0"]
-    foreach weight {32 16 8 4 2 1} {
-        lappend lines "let trial = code + $weight" "let rest = trial"
-        foreach bit {5 4 3 2 1 0} {
-            set value [expr {1 << $bit}]
-            lappend lines "let b$bit = floor(rest/$value)" "let rest = rest - $value*b$bit" "alterparam c$bit=\$&b$bit"
-        }
-        lappend lines "reset" "op" "let sense_v = v(xa.sense)" "let half_v = v(xa.half)" "echo \"trial \$&trial sense \$&sense_v half \$&half_v\"" "if sense_v < half_v" "  let code = trial" "end"
-    }
-    lappend lines "let rest = code"
+# the code sources set from the bits of a control-section vector
+proc rf::apply_code {vector} {
+    set lines [list "let rest = $vector"]
     foreach bit {5 4 3 2 1 0} {
         set value [expr {1 << $bit}]
         lappend lines "let b$bit = floor(rest/$value)" "let rest = rest - $value*b$bit" "alterparam c$bit=\$&b$bit"
     }
-    lappend lines "alterparam searching=0" "reset" "op" "let dac_node = v(xa.xbias.dac)" \
+    return $lines
+}
+
+# the six decisions of the trim at dc, then cal_en low at the code found
+proc rf::search {} {
+    set lines [list "let code = 0"]
+    foreach weight {32 16 8 4 2 1} {
+        lappend lines "let trial = code + $weight" {*}[apply_code trial] "reset" "op" \
+            "let sense_v = v(xa.sense)" "let half_v = v(xa.half)" \
+            "echo \"trial \$&trial sense \$&sense_v half \$&half_v\"" \
+            "if sense_v < half_v" "  let code = trial" "end"
+    }
+    lappend lines {*}[apply_code code] "alterparam searching=0" "reset" "op" "let dac_node = v(xa.xbias.dac)" \
         "echo \"code = \$&code\"" "echo \"dac_node_v = \$&dac_node\""
     join $lines "\n"
 }

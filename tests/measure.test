@@ -143,8 +143,22 @@ test cal-edges {reset at 100 ns and calib_done at 1.7 us with 20 ns clocks give 
     list [near [dict get $result calib_cycles] 80.0 0.01] [near [dict get $result ic_error_pct] 2.0 0.001] [dict get $result code]
 } -result {1 1 37}
 
+# the typed edges with the values of rst_n and calib_done exchanged
+proc swapped_edges {} {
+    global cases scratch
+    set channel [open [file join $cases cal_edges.dat] r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set result [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        lappend result [join [lreplace $words 2 3 [lindex $words 3] [lindex $words 2]] " "]
+    }
+    makeFile [join $result "\n"] cal_swapped.dat $scratch
+}
+
 test cal-swapped {calib_done before reset release is no calibration} -body {
-    figures cal [staged [list [file join $cases cal_swapped.dat] cal.dat]]
+    figures cal [staged [list [swapped_edges] cal.dat]]
 } -returnCodes error -match glob -result {no rise*}
 
 set por_files {}
