@@ -149,11 +149,12 @@ proc post::chain {} {
     set level [expr {0.5 * [lindex [measure::column $data v(vddl)] end]}]
     set done [measure::crossing $times [measure::column $data v(calib_done)] $level rise]
     set tone [measure::column $data v(tone)]
-    set peak [measure::worst max [lmap value $tone {expr {abs($value)}}]]
+    set magnitude [lmap value $tone {expr {abs($value)}}]
+    set peak [measure::worst max $magnitude]
     if {$peak == 0} {
         error "no tone"
     }
-    set start [measure::crossing $times [lmap value $tone {expr {abs($value)}}] [expr {0.01 * $peak}] rise]
+    set start [measure::crossing $times $magnitude [expr {0.01 * $peak}] rise]
     if {$start < $done + 100e-9} {
         error "tone starts [expr {($start - $done) * 1e9}] ns after calib_done, under 100 ns"
     }
