@@ -174,33 +174,39 @@ proc post::chain {} {
     measure::report tone_delay_ns [expr {1e9 * ($start - $done)}]
 }
 
-# lowest rail at reset release over the three orders of one ramp
+# lowest rail at reset release over every order of one ramp, and the
+# lowest reference over both ramps
 proc post::por {} {
+    set lowest_vref {}
     foreach ramp {fast slow} {
         set lowest_vcc {}
         set lowest_vddl {}
-        foreach order {together vcc_first vddl_first} {
+        foreach order {together vcc_first vddl_first vref_with_rails vref_late} {
             set data [table por_${ramp}_${order}.dat]
-            lassign [release $data] vcc vddl
+            lassign [release $data] vcc vddl vref
             lappend lowest_vcc $vcc
             lappend lowest_vddl $vddl
+            lappend lowest_vref $vref
         }
         measure::report vcc_release_${ramp}_v [measure::worst min $lowest_vcc]
         measure::report vddl_release_${ramp}_v [measure::worst min $lowest_vddl]
     }
+    measure::report vref_release_v [measure::worst min $lowest_vref]
 }
 
-# rails at the first time rst_n rises through half of vddl, once vddl is above 0.3 V
+# rails and reference at the first time rst_n rises through half of vddl,
+# once vddl is above 0.3 V
 proc post::release {data} {
     set times [measure::column $data time]
-    set vcc [measure::column $data v(vcc)]
     set vddl [measure::column $data v(vddl)]
     set margin {}
     foreach reset [measure::column $data v(rst_n)] logic $vddl {
         lappend margin [expr {$logic < 0.3 ? -1.0 : $reset - 0.5 * $logic}]
     }
     set at [measure::crossing $times $margin 0.0 rise]
-    list [measure::value_at $times $vcc $at] [measure::value_at $times $vddl $at]
+    lmap name {v(vcc) v(vddl) v(vref)} {
+        measure::value_at $times [measure::column $data $name] $at
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -163,16 +163,31 @@ test cal-swapped {calib_done before reset release is no calibration} -body {
 
 set por_files {}
 foreach ramp {fast slow} {
-    foreach order {together vcc_first vddl_first} {
+    foreach order {together vcc_first vddl_first vref_with_rails vref_late} {
         lappend por_files [file join $cases por por_${ramp}_${order}.dat] por_${ramp}_${order}.dat
     }
 }
 
-test por-lowest {the lowest rail at release over three orders, lowest first and last} -body {
+test por-lowest {the lowest rail at release over five orders, lowest first, middle and last} -body {
     set result [figures por [staged $por_files]]
     list [dict get $result vcc_release_fast_v] [dict get $result vddl_release_fast_v] \
         [dict get $result vcc_release_slow_v] [dict get $result vddl_release_slow_v]
-} -result {1.8 1.02 1.78 1.01}
+} -result {1.8 1.02 1.77 1.01}
+
+test por-late-reference {the lowest reference at release, from the last order of the slow ramp} -body {
+    dict get [figures por [staged $por_files]] vref_release_v
+} -result 1.08
+
+test por-reference-column {a run without the reference's column fails} -body {
+    set stripped {}
+    foreach {path name} $por_files {
+        set channel [open $path r]
+        set lines [lmap line [split [string trim [read $channel]] "\n"] {join [lrange [regexp -all -inline {\S+} $line] 0 3] " "}]
+        close $channel
+        lappend stripped [makeFile [join $lines "\n"] $name $scratch] $name
+    }
+    figures por [staged $stripped]
+} -returnCodes error -match glob -result {*v(vref)*}
 
 test por-missing-order {a missing order fails} -body {
     figures por [staged [lrange $por_files 0 end-2]]
