@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_trim_cosim.vvp
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
-.PHONY: all netlists logic test main signoff clean
+.PHONY: all netlists logic test main signoff crossings clean
 
 all: netlists logic
 
@@ -34,6 +34,10 @@ main: all
 
 signoff: all
 	signoff run signoff/gurwave.toml
+
+# outside ci, recorded with its failures
+crossings: all
+	tclsh scripts/crossings.tcl doc/crossings.md
 
 clean:
 	rm -rf build
