@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_trim_cosim.vvp
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
-.PHONY: all netlists logic test main signoff crossings clean
+.PHONY: all netlists logic layout layout-png test main signoff crossings clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,21 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $<"; exit 1; }
 
 logic: $(LOGIC)
+
+# magic reads its script from stdin after an error, so give it none
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/npn13G2.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > $(@D)/lna_core.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/lna_core.log; echo "magic wrote no layout"; exit 1; }
+
+layout-png: build/layout/lna_core.gds
+	klayout -zz -r layout/lna_core_png.py -rd gds=$< -rd png=doc/lna_core_layout.png -rd lyp=$(LYP) -rd width=900 -rd height=640
 
 $(LOGIC): $(RTL)
 	@mkdir -p $(@D)

@@ -1,0 +1,64 @@
+lna_core between its passive networks, 50 ohm ports, first stage at the target current
+
+.include $ROOT/spice/ind_q15.spice
+.include $ROOT/spice/match_in.spice
+.include $ROOT/spice/match_mid.spice
+.include $ROOT/spice/match_out.spice
+.include $ROOT/spice/e_return.spice
+
+* rail through 0.2 ohm
+Vcc vcc_s 0 {vdd}
+Rcc vcc_s vcc 0.2
+
+* first-stage bias, set by the search below in place of the bias dac
+Vvb vb 0 0.9
+
+* sense held at half of vref, so that its current is the target
+Vsense sense 0 0.6
+
+* the sense mirror regulates the replica's collector near vcc - 0.35 v
+Vrepc rep_c 0 {vdd - 0.35}
+
+Vport1 iso 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+Xin iso b1 vb 0 match_in
+Xmid c1 b2 vb vcc 0 match_mid
+Xout c2 rf_out vcc 0 match_out
+Xreturn e1 e2 erep 0 e_return
+XDUT b1 e1 c1 b2 e2 c2 vb erep rep_c sense vcc 0 lna_core
+
+.control
+op
+let target = -i(vsense)
+set target = "$&target"
+
+* bisection of vb against the summed collector current of the q1 units;
+* each op starts a new plot, so the search keeps its state in variables
+set low = 0.6
+set high = 1.2
+repeat 30
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter vvb dc = $middle
+  op
+  let ic1 = @q.xdut.xq1_1.qnpn13g2[ic] + @q.xdut.xq1_2.qnpn13g2[ic] + @q.xdut.xq1_3.qnpn13g2[ic] + @q.xdut.xq1_4.qnpn13g2[ic] + @q.xdut.xq1_5.qnpn13g2[ic] + @q.xdut.xq1_6.qnpn13g2[ic] + @q.xdut.xq1_7.qnpn13g2[ic] + @q.xdut.xq1_8.qnpn13g2[ic] + @q.xdut.xq1_9.qnpn13g2[ic] + @q.xdut.xq1_10.qnpn13g2[ic] + @q.xdut.xq1_11.qnpn13g2[ic] + @q.xdut.xq1_12.qnpn13g2[ic]
+  if ic1 > $target
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+
+let target_ma = $target * 1000
+let ic1_ma = ic1 * 1000
+echo "target_ma = $&target_ma"
+echo "ic1_ma = $&ic1_ma"
+echo "vb_v = $middle"
+
+sp lin 57 57g 64g
+let s21_db = db(s_2_1)
+let s21_min_db = vecmin(s21_db)
+echo "s21_min_db = $&s21_min_db"
+.endc
+.end

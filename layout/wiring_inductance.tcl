@@ -1,0 +1,124 @@
+#!/usr/bin/env tclsh
+# tclsh layout/wiring_inductance.tcl
+# partial self-inductance of the drawn wiring of lna_core, from its lengths and widths
+
+set mu0 [expr {4e-7 * acos(-1)}]
+
+# mutual inductance of two parallel filaments of length l, d apart (Grover)
+proc filaments {l d} {
+    set root [expr {sqrt($l * $l + $d * $d)}]
+    return [expr {$::mu0 / (2 * acos(-1)) * ($l * log(($l + $root) / $d) - $root + $d)}]
+}
+
+# a bar of length l, width w and thickness t (um), carrying a uniform current, cut into
+# filaments along its length; each filament's own term takes the geometric mean distance
+# of its rectangle, 0.2235 (w + t)
+proc bar {l w t {count 40}} {
+    set l [expr {$l * 1e-6}]
+    set step [expr {$w * 1e-6 / $count}]
+    set own [expr {0.2235 * ($step + $t * 1e-6)}]
+    set sum 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $count} {incr j} {
+            set d [expr {$i == $j ? $own : abs($i - $j) * $step}]
+            set sum [expr {$sum + [filaments $l $d]}]
+        }
+    }
+    return [expr {$sum / ($count * $count)}]
+}
+
+proc ph {henry} {
+    return [format %.1f [expr {$henry * 1e12}]]
+}
+
+# a feed as segments {length width thickness share far}: share is the part of the block's
+# current that the segment carries, and far marks the path to the farthest unit; the lumped
+# value weighs each segment by its share squared (stored energy), mutual terms left out
+proc feed {name segments} {
+    set lumped 0.0
+    set far 0.0
+    foreach segment $segments {
+        lassign $segment length width thickness share on_path
+        set henry [bar $length $width $thickness]
+        set lumped [expr {$lumped + $henry * $share * $share}]
+        if {$on_path} {set far [expr {$far + $henry}]}
+    }
+    puts [format "%-16s farthest unit %6s pH, lumped %6s pH" $name [ph $far] [ph $lumped]]
+}
+
+# layer thicknesses (um)
+set m1 0.42
+set m2 0.49
+set m3 0.49
+set m5 0.49
+set tm1 2.0
+
+# lengths and widths as drawn by layout/lna_core.tcl; every block is symmetric about its port,
+# so the halves not listed add the same again, which the shares and counts below include
+
+# each unit's feed to its bypass: the via stack from metal2 up to topmetal1 (about 5 um high,
+# 2 um square) and the topmetal1 strap, 3 um wide, from the emitter to the plate's edge; then
+# the metal5 plane, 66 um wide, 12 um from the inner rows' caps to the port and 46.2 um more
+# to the outer rows'
+set q1_emitter {}
+for {set k 0} {$k < 12} {incr k} {
+    lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] [expr {$k == 0}]] [list 7.2 3.0 $tm1 [expr {1 / 12.0}] [expr {$k == 0}]]
+}
+foreach half {0 1} {
+    lappend q1_emitter [list 12.0 66.0 $m5 0.5 [expr {$half == 0}]] [list 46.2 66.0 $m5 0.25 [expr {$half == 0}]]
+}
+feed "q1 emitter" $q1_emitter
+
+# b1: the metal3 bus, 0.8 um wide, from the port to the inner and outer rows' lines, each row's
+# metal2 line, 0.4 um wide, tapped at its three units' stubs, and the 3 um metal1 stubs
+set b1 {}
+foreach half {0 1} {
+    set on [expr {$half == 0}]
+    lappend b1 [list 24.7 0.8 $m3 0.5 $on] [list 20.6 0.8 $m3 0.25 $on]
+    lappend b1 [list 18 0.4 $m2 0.25 $on] [list 11 0.4 $m2 0.1667 $on] [list 33 0.4 $m2 0.0833 $on]
+    lappend b1 [list 7 0.4 $m2 0.25 0] [list 33 0.4 $m2 0.1667 0] [list 11 0.4 $m2 0.0833 0]
+}
+for {set k 0} {$k < 12} {incr k} {
+    lappend b1 [list 3.0 0.4 $m1 [expr {1 / 12.0}] [expr {$k == 0}]]
+}
+feed "q1 base" $b1
+
+# q1_collector: the 4 um metal3 strap from qc1, the metal3 bus, 1 um wide, 35 um to each
+# channel, each channel's metal2 line, 0.4 um wide, tapped by six units, and 3.9 um stubs
+set q1c [list [list 4.0 1.0 $m3 1.0 1]]
+foreach half {0 1} {
+    set on [expr {$half == 0}]
+    lappend q1c [list 35.0 1.0 $m3 0.5 $on] [list 8.6 0.4 $m2 0.5 $on]
+    foreach left {5 4 3 2 1} {
+        lappend q1c [list 11.0 0.4 $m2 [expr {$left / 12.0}] $on]
+    }
+}
+for {set k 0} {$k < 12} {incr k} {
+    lappend q1c [list 3.9 0.4 $m1 [expr {1 / 12.0}] [expr {$k == 0}]]
+}
+feed "q1 collector" $q1c
+
+# the replica carries no signal: its emitters leave through their ballasts to the metal2 erep
+# lines, 0.4 um wide and 71 um, and the metal4 bus, 0.8 um wide and 45 um to the port
+feed "replica emitter" [list [list 71.0 0.4 $m2 0.25 1] [list 24.7 0.8 $m3 0.5 1] [list 20.6 0.8 $m3 0.25 1]]
+
+# q2, three units: the same feed to each bypass, then the metal5 plane, 44 um wide, 23.1 um from
+# each row's caps to the port; the lower row holds two units, the upper one
+set q2_emitter {}
+for {set k 0} {$k < 3} {incr k} {
+    lappend q2_emitter [list 5.0 2.0 2.0 [expr {1 / 3.0}] [expr {$k == 0}]] [list 7.2 3.0 $tm1 [expr {1 / 3.0}] [expr {$k == 0}]]
+}
+lappend q2_emitter [list 23.1 44.0 $m5 [expr {2 / 3.0}] 1] [list 23.1 44.0 $m5 [expr {1 / 3.0}] 0]
+feed "q2 emitter" $q2_emitter
+
+# b2: one metal2 line, 0.4 um wide, 12.1 um to the first pair of stubs and 22 um to the third
+feed "q2 base" [list [list 12.1 0.4 $m2 1.0 1] [list 22.0 0.4 $m2 [expr {1 / 3.0}] 1] \
+    [list 3.9 0.4 $m1 [expr {1 / 3.0}] 1] [list 3.9 0.4 $m1 [expr {1 / 3.0}] 0] [list 3.9 0.4 $m1 [expr {1 / 3.0}] 0]]
+
+# q2_collector: the strap from qc2, the metal3 bus to the two rows' lines, and the lines
+set q2c [list [list 4.0 1.0 $m3 1.0 1] [list 8.7 1.0 $m3 [expr {2 / 3.0}] 0] [list 11.9 1.0 $m3 [expr {1 / 3.0}] 1]]
+lappend q2c [list 14.1 0.4 $m2 [expr {2 / 3.0}] 0] [list 22.0 0.4 $m2 [expr {1 / 3.0}] 0] [list 36.1 0.4 $m2 [expr {1 / 3.0}] 1]
+for {set k 0} {$k < 3} {incr k} {
+    lappend q2c [list 3.9 0.4 $m1 [expr {1 / 3.0}] [expr {$k == 0}]]
+}
+feed "q2 collector" $q2c
