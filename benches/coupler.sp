@@ -2,6 +2,7 @@ coupler alone in 50 ohm, through and coupled ports shorted, pad load included
 
 XCpad rf_in 0 cparasitic C=15f
 Xcoupler rf_in iso 0 0 0 coupler
+.include $ROOT/spice/ind_q15.spice
 .include $ROOT/spice/coupler.spice
 
 Vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

@@ -1,4 +1,7 @@
-refloop: loop gain of the bias_dac reference ota, broken between ota_out and gref
+refloop: loop gains of the bias_dac reference ota, broken between ota_out and gref, and of the sense
+* mirror ota, broken between rep_c and rep_s
+
+.include $ROOT/spice/gurwave_analog.spice
 
 vcc_src vcc_in 0 {vdd}
 rvcc vcc_in vcc 0.2
@@ -16,7 +19,7 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 vcal cal_en 0 {vddl}
 
-xdac code5 code4 code3 code2 code1 code0 cal_en vref vb ota_out gref vcc vddl 0 bias_dac
+xdac code5 code4 code3 code2 code1 code0 cal_en vref vb ota_out gref pbias vcc vddl 0 bias_dac
 
 * rf side of vb: 2 pF of decoupling (3 pF with the cell's own) and 36 base currents
 cvb vb 0 2p
@@ -25,6 +28,19 @@ rvb vb 0 50k
 * tian probe, dc closed: vprobe in series, iprobe into the ota side
 vprobe gref ota_out dc 0 ac 0
 iprobe 0 ota_out dc 0 ac 0
+
+* sense mirror around the replica, with its own closed reference at the same code
+xdac_m code5 code4 code3 code2 code1 code0 cal_en vref m_vb m_gref m_gref m_pbias vcc vddl 0 bias_dac
+riso iso 0 50
+xmatch_in iso b1 m_vb 0 match_in
+xcore b1 e1 c1 b2 e2 c2 m_vb erep rep_c sense vcc 0 lna_core
+xmatch_mid c1 b2 m_vb vcc 0 match_mid
+xmatch_out c2 rf_out vcc 0 match_out
+rload rf_out 0 50
+xe_return e1 e2 erep 0 e_return
+xmirror rep_c rep_s cal_en sense m_pbias vcc vddl 0 sense_mirror
+vprobe_m rep_s rep_c dc 0 ac 0
+iprobe_m 0 rep_c dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -49,6 +65,22 @@ wrdata refloop.dat loop_gain
 let tmag = abs(t)
 meas ac dc_gain_db find vdb(t) at=10
 meas ac unity_hz when tmag=1 cross=last
+
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 0
+alter @vprobe_m[acmag] = 1
+ac dec 20 1 10g
+alter @vprobe_m[acmag] = 0
+alter @iprobe_m[acmag] = 1
+ac dec 20 1 10g
+let tv_m = -ac3.v(rep_c) / ac3.v(rep_s)
+let ti_m = 1 / (-ac4.i(vprobe_m)) - 1
+let t_m = (tv_m*ti_m - 1) / (tv_m + ti_m + 2)
+let mirror_loop_gain = t_m
+wrdata mirrorloop.dat mirror_loop_gain
+let tmag_m = abs(t_m)
+meas ac mirror_dc_gain_db find vdb(t_m) at=10
+meas ac mirror_unity_hz when tmag_m=1 cross=last
 .endc
 
 .end

@@ -16,6 +16,10 @@ proc rf::setting {name} {
 
 proc rf::fixture {} {
     return {
+* a 10 gohm shunt at every node lets the operating point with cal_en low
+* converge below 85 c, and it draws at most 0.2 na a node
+.options rshunt=1e10
+
 * rails through 0.2 ohm, vref and its 10 ohm source
 Vcc vcc_s 0 {vdd}
 Rcc vcc_s vcc 0.2
@@ -78,6 +82,25 @@ proc rf::search {} {
     join $lines "\n"
 }
 
+# headroom of the first stage and the cascodes at the trimmed code
+proc rf::headroom {} {
+    set core xa.xcore
+    set figures [list \
+        q1_vce_v "v($core.q1_collector) - v($core.q1_emitter_1)" \
+        q1_vbc_v "v(xa.b1) - v($core.q1_collector)" \
+        q1_ballast_v "v($core.q1_emitter_1) - v(xa.e1)" \
+        replica_ballast_v "v($core.replica_emitter_1) - v(xa.erep)" \
+        qc1_vce_v "v(xa.c1) - v($core.q1_collector)" \
+        qc2_vce_v "v(xa.c2) - v($core.q2_collector)" \
+        replica_cascode_vce_v "v(xa.rep_c) - v($core.replica_collector)" \
+        cascode_bias_v "v($core.cascode_bias)"]
+    set lines {}
+    foreach {name expression} $figures {
+        lappend lines "let $name = $expression" "echo \"$name = \$&$name\""
+    }
+    join $lines "\n"
+}
+
 proc rf::analysis {bench} {
     switch -- $bench {
         sparam {
@@ -126,7 +149,7 @@ proc rf::deck {bench} {
         ".include [setting SIGNOFF_NETLIST]" \
         ".include $root/spice/gurwave_analog.spice" \
         [fixture] $elements \
-        ".control" "set wr_singlescale" "set wr_vecnames" [search] $commands ".endc" ".end"] "\n"]
+        ".control" "set wr_singlescale" "set wr_vecnames" [search] [headroom] $commands ".endc" ".end"] "\n"]
 }
 
 # ngspice's own error lines void the run
@@ -138,11 +161,16 @@ proc rf::simulate {name text} {
     close $channel
     set here [pwd]
     cd $post::folder
-    set failed [catch {exec ngspice -b $deck >& $log}]
+    # notes on stderr would otherwise land inside the echoed figures
+    set notes [file join $post::folder $name.stderr.log]
+    set failed [catch {exec ngspice -b $deck > $log 2> $notes}]
     cd $here
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output {}
+    foreach file [list $log $notes] {
+        set channel [open $file r]
+        append output [read $channel] "\n"
+        close $channel
+    }
     if {$failed} {
         error "ngspice failed on $deck, see $log"
     }
@@ -166,14 +194,20 @@ proc rf::main {bench} {
     set output [simulate $bench [deck $bench]]
     measure::report code [printed $output code]
     measure::report dac_node_v [printed $output dac_node_v]
+    foreach name {q1_vce_v q1_vbc_v q1_ballast_v replica_ballast_v qc1_vce_v qc2_vce_v replica_cascode_vce_v cascode_bias_v} {
+        measure::report $name [printed $output $name]
+    }
     post::$bench
 }
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh benches/rf.tcl sparam|noise|esd"
-    exit 2
-}
-if {[catch {rf::main [lindex $argv 0]} message]} {
-    puts stderr $message
-    exit 1
+# the cal bench sources this file for rf::search, so run only when called
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/rf.tcl sparam|noise|esd"
+        exit 2
+    }
+    if {[catch {rf::main [lindex $argv 0]} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

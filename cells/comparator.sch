@@ -22,7 +22,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.16p ad=1.16p ps=8.58u pd=8.58u"}
 C {lab_pin.sym} -180 170 0 1 {name=l11 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -180 230 0 1 {name=l12 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -220 200 0 0 {name=l13 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -220 200 0 0 {name=l13 sig_type=std_logic lab=inp_f}
 C {lab_pin.sym} -180 200 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.16p ad=1.16p ps=8.58u pd=8.58u"}
@@ -172,3 +172,24 @@ C {sg13g2_pr/cap_cpara.sym} -800 100 0 0 {name=C5 model=cparasitic C=2f spicepre
 C {lab_pin.sym} -800 70 0 0 {name=l107 sig_type=std_logic lab=out}
 C {lab_pin.sym} -800 130 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {estimated wire loads} -800 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -1000 500 0 0 {name=Rs1 w=2u l=60.7u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1000 470 0 1 {name=l109 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -1000 530 0 0 {name=l110 sig_type=std_logic lab=s1}
+C {sg13g2_pr/rsil.sym} -1200 500 0 0 {name=Rs2 w=2u l=60.7u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1200 470 0 1 {name=l111 sig_type=std_logic lab=s1}
+C {lab_pin.sym} -1200 530 0 0 {name=l112 sig_type=std_logic lab=s2}
+C {sg13g2_pr/rsil.sym} -1400 500 0 0 {name=Rs3 w=2u l=60.7u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1400 470 0 1 {name=l113 sig_type=std_logic lab=s2}
+C {lab_pin.sym} -1400 530 0 0 {name=l114 sig_type=std_logic lab=s3}
+C {sg13g2_pr/rsil.sym} -1600 500 0 0 {name=Rs4 w=2u l=60.7u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1600 470 0 1 {name=l115 sig_type=std_logic lab=s3}
+C {lab_pin.sym} -1600 530 0 0 {name=l116 sig_type=std_logic lab=inp_f}
+T {four units drawn like rsense, 850 ohm, which with rsense matches the 1 kohm source of half} -1600 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1000 700 0 0 {name=Cs model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 670 0 1 {name=l117 sig_type=std_logic lab=inp_f}
+C {lab_pin.sym} -1000 730 0 0 {name=l118 sig_type=std_logic lab=vss}
+T {same as the decoupling of half} -960 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 700 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -800 670 0 0 {name=l119 sig_type=std_logic lab=inp_f}
+C {lab_pin.sym} -800 730 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {series resistor and decoupling of the sense input} -1600 420 0 0 0.2 0.2 {}

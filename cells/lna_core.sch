@@ -22,11 +22,11 @@ C {lab_pin.sym} 20 -630 0 1 {name=l1 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 sig_type=std_logic lab=q1_emitter_1}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 60 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 20 -480 0 0 {name=RB1_1 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 60 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 20 -480 0 0 {name=RB1_1 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -510 0 1 {name=l5 sig_type=std_logic lab=q1_emitter_1}
 C {lab_pin.sym} 20 -450 0 1 {name=l6 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 80 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 80 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 120 -480 0 0 {name=CB1_1 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 -510 0 1 {name=l7 sig_type=std_logic lab=q1_emitter_1}
 C {lab_pin.sym} 120 -450 0 1 {name=l8 sig_type=std_logic lab=e1}
@@ -36,11 +36,11 @@ C {lab_pin.sym} 320 -630 0 1 {name=l9 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 280 -600 0 0 {name=l10 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 320 -570 0 1 {name=l11 sig_type=std_logic lab=q1_emitter_2}
 C {lab_pin.sym} 320 -600 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 360 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 320 -480 0 0 {name=RB1_2 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 360 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 320 -480 0 0 {name=RB1_2 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -510 0 1 {name=l13 sig_type=std_logic lab=q1_emitter_2}
 C {lab_pin.sym} 320 -450 0 1 {name=l14 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 380 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 380 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 -480 0 0 {name=CB1_2 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -510 0 1 {name=l15 sig_type=std_logic lab=q1_emitter_2}
 C {lab_pin.sym} 420 -450 0 1 {name=l16 sig_type=std_logic lab=e1}
@@ -50,11 +50,11 @@ C {lab_pin.sym} 620 -630 0 1 {name=l17 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 580 -600 0 0 {name=l18 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 620 -570 0 1 {name=l19 sig_type=std_logic lab=q1_emitter_3}
 C {lab_pin.sym} 620 -600 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 660 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 620 -480 0 0 {name=RB1_3 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 660 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 -480 0 0 {name=RB1_3 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -510 0 1 {name=l21 sig_type=std_logic lab=q1_emitter_3}
 C {lab_pin.sym} 620 -450 0 1 {name=l22 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 680 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 680 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 -480 0 0 {name=CB1_3 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -510 0 1 {name=l23 sig_type=std_logic lab=q1_emitter_3}
 C {lab_pin.sym} 720 -450 0 1 {name=l24 sig_type=std_logic lab=e1}
@@ -64,11 +64,11 @@ C {lab_pin.sym} 920 -630 0 1 {name=l25 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 880 -600 0 0 {name=l26 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 920 -570 0 1 {name=l27 sig_type=std_logic lab=q1_emitter_4}
 C {lab_pin.sym} 920 -600 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 960 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 920 -480 0 0 {name=RB1_4 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 960 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 920 -480 0 0 {name=RB1_4 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 -510 0 1 {name=l29 sig_type=std_logic lab=q1_emitter_4}
 C {lab_pin.sym} 920 -450 0 1 {name=l30 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 980 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 980 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 -480 0 0 {name=CB1_4 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -510 0 1 {name=l31 sig_type=std_logic lab=q1_emitter_4}
 C {lab_pin.sym} 1020 -450 0 1 {name=l32 sig_type=std_logic lab=e1}
@@ -78,11 +78,11 @@ C {lab_pin.sym} 1220 -630 0 1 {name=l33 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 1180 -600 0 0 {name=l34 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1220 -570 0 1 {name=l35 sig_type=std_logic lab=q1_emitter_5}
 C {lab_pin.sym} 1220 -600 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 1260 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1220 -480 0 0 {name=RB1_5 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 1260 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1220 -480 0 0 {name=RB1_5 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -510 0 1 {name=l37 sig_type=std_logic lab=q1_emitter_5}
 C {lab_pin.sym} 1220 -450 0 1 {name=l38 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 1280 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 1280 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1320 -480 0 0 {name=CB1_5 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 -510 0 1 {name=l39 sig_type=std_logic lab=q1_emitter_5}
 C {lab_pin.sym} 1320 -450 0 1 {name=l40 sig_type=std_logic lab=e1}
@@ -92,11 +92,11 @@ C {lab_pin.sym} 1520 -630 0 1 {name=l41 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 1480 -600 0 0 {name=l42 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1520 -570 0 1 {name=l43 sig_type=std_logic lab=q1_emitter_6}
 C {lab_pin.sym} 1520 -600 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 1560 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1520 -480 0 0 {name=RB1_6 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 1560 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1520 -480 0 0 {name=RB1_6 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -510 0 1 {name=l45 sig_type=std_logic lab=q1_emitter_6}
 C {lab_pin.sym} 1520 -450 0 1 {name=l46 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 1580 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 1580 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1620 -480 0 0 {name=CB1_6 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 -510 0 1 {name=l47 sig_type=std_logic lab=q1_emitter_6}
 C {lab_pin.sym} 1620 -450 0 1 {name=l48 sig_type=std_logic lab=e1}
@@ -106,11 +106,11 @@ C {lab_pin.sym} 1820 -630 0 1 {name=l49 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 1780 -600 0 0 {name=l50 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1820 -570 0 1 {name=l51 sig_type=std_logic lab=q1_emitter_7}
 C {lab_pin.sym} 1820 -600 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 1860 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1820 -480 0 0 {name=RB1_7 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 1860 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1820 -480 0 0 {name=RB1_7 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -510 0 1 {name=l53 sig_type=std_logic lab=q1_emitter_7}
 C {lab_pin.sym} 1820 -450 0 1 {name=l54 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 1880 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 1880 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 -480 0 0 {name=CB1_7 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 -510 0 1 {name=l55 sig_type=std_logic lab=q1_emitter_7}
 C {lab_pin.sym} 1920 -450 0 1 {name=l56 sig_type=std_logic lab=e1}
@@ -120,11 +120,11 @@ C {lab_pin.sym} 2120 -630 0 1 {name=l57 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 2080 -600 0 0 {name=l58 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 2120 -570 0 1 {name=l59 sig_type=std_logic lab=q1_emitter_8}
 C {lab_pin.sym} 2120 -600 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 2160 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2120 -480 0 0 {name=RB1_8 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 2160 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2120 -480 0 0 {name=RB1_8 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 -510 0 1 {name=l61 sig_type=std_logic lab=q1_emitter_8}
 C {lab_pin.sym} 2120 -450 0 1 {name=l62 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 2180 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 2180 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2220 -480 0 0 {name=CB1_8 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2220 -510 0 1 {name=l63 sig_type=std_logic lab=q1_emitter_8}
 C {lab_pin.sym} 2220 -450 0 1 {name=l64 sig_type=std_logic lab=e1}
@@ -134,11 +134,11 @@ C {lab_pin.sym} 2420 -630 0 1 {name=l65 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 2380 -600 0 0 {name=l66 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 2420 -570 0 1 {name=l67 sig_type=std_logic lab=q1_emitter_9}
 C {lab_pin.sym} 2420 -600 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 2460 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2420 -480 0 0 {name=RB1_9 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 2460 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2420 -480 0 0 {name=RB1_9 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2420 -510 0 1 {name=l69 sig_type=std_logic lab=q1_emitter_9}
 C {lab_pin.sym} 2420 -450 0 1 {name=l70 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 2480 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 2480 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2520 -480 0 0 {name=CB1_9 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 -510 0 1 {name=l71 sig_type=std_logic lab=q1_emitter_9}
 C {lab_pin.sym} 2520 -450 0 1 {name=l72 sig_type=std_logic lab=e1}
@@ -148,11 +148,11 @@ C {lab_pin.sym} 2720 -630 0 1 {name=l73 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 2680 -600 0 0 {name=l74 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 2720 -570 0 1 {name=l75 sig_type=std_logic lab=q1_emitter_10}
 C {lab_pin.sym} 2720 -600 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 2760 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2720 -480 0 0 {name=RB1_10 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 2760 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2720 -480 0 0 {name=RB1_10 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2720 -510 0 1 {name=l77 sig_type=std_logic lab=q1_emitter_10}
 C {lab_pin.sym} 2720 -450 0 1 {name=l78 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 2780 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 2780 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2820 -480 0 0 {name=CB1_10 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2820 -510 0 1 {name=l79 sig_type=std_logic lab=q1_emitter_10}
 C {lab_pin.sym} 2820 -450 0 1 {name=l80 sig_type=std_logic lab=e1}
@@ -162,11 +162,11 @@ C {lab_pin.sym} 3020 -630 0 1 {name=l81 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 2980 -600 0 0 {name=l82 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 3020 -570 0 1 {name=l83 sig_type=std_logic lab=q1_emitter_11}
 C {lab_pin.sym} 3020 -600 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 3060 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 3020 -480 0 0 {name=RB1_11 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 3060 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 3020 -480 0 0 {name=RB1_11 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -510 0 1 {name=l85 sig_type=std_logic lab=q1_emitter_11}
 C {lab_pin.sym} 3020 -450 0 1 {name=l86 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 3080 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 3080 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 -480 0 0 {name=CB1_11 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3120 -510 0 1 {name=l87 sig_type=std_logic lab=q1_emitter_11}
 C {lab_pin.sym} 3120 -450 0 1 {name=l88 sig_type=std_logic lab=e1}
@@ -176,11 +176,11 @@ C {lab_pin.sym} 3320 -630 0 1 {name=l89 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 3280 -600 0 0 {name=l90 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 3320 -570 0 1 {name=l91 sig_type=std_logic lab=q1_emitter_12}
 C {lab_pin.sym} 3320 -600 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {nx=1, 0.25 mA, own mismatch draw} 3360 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 3320 -480 0 0 {name=RB1_12 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nx=1, 0.33 mA, own mismatch draw} 3360 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 3320 -480 0 0 {name=RB1_12 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3320 -510 0 1 {name=l93 sig_type=std_logic lab=q1_emitter_12}
 C {lab_pin.sym} 3320 -450 0 1 {name=l94 sig_type=std_logic lab=e1}
-T {800 ohm, 200 mV ballast, narrow for low substrate c} 3380 -490 0 0 0.2 0.2 {}
+T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 3380 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3420 -480 0 0 {name=CB1_12 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3420 -510 0 1 {name=l95 sig_type=std_logic lab=q1_emitter_12}
 C {lab_pin.sym} 3420 -450 0 1 {name=l96 sig_type=std_logic lab=e1}
@@ -193,7 +193,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l98 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 20 -70 0 1 {name=l99 sig_type=std_logic lab=replica_emitter_1}
 C {lab_pin.sym} 20 -100 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {as q1 unit} 60 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 20 20 0 0 {name=RBR_1 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 20 20 0 0 {name=RBR_1 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -10 0 1 {name=l101 sig_type=std_logic lab=replica_emitter_1}
 C {lab_pin.sym} 20 50 0 1 {name=l102 sig_type=std_logic lab=erep}
 T {as q1 ballast} 80 10 0 0 0.2 0.2 {}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 280 -100 0 0 {name=l104 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 320 -70 0 1 {name=l105 sig_type=std_logic lab=replica_emitter_2}
 C {lab_pin.sym} 320 -100 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {as q1 unit} 360 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 320 20 0 0 {name=RBR_2 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 320 20 0 0 {name=RBR_2 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -10 0 1 {name=l107 sig_type=std_logic lab=replica_emitter_2}
 C {lab_pin.sym} 320 50 0 1 {name=l108 sig_type=std_logic lab=erep}
 T {as q1 ballast} 380 10 0 0 0.2 0.2 {}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 580 -100 0 0 {name=l110 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 620 -70 0 1 {name=l111 sig_type=std_logic lab=replica_emitter_3}
 C {lab_pin.sym} 620 -100 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {as q1 unit} 660 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 620 20 0 0 {name=RBR_3 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 620 20 0 0 {name=RBR_3 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -10 0 1 {name=l113 sig_type=std_logic lab=replica_emitter_3}
 C {lab_pin.sym} 620 50 0 1 {name=l114 sig_type=std_logic lab=erep}
 T {as q1 ballast} 680 10 0 0 0.2 0.2 {}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 880 -100 0 0 {name=l116 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 920 -70 0 1 {name=l117 sig_type=std_logic lab=replica_emitter_4}
 C {lab_pin.sym} 920 -100 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {as q1 unit} 960 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 920 20 0 0 {name=RBR_4 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 920 20 0 0 {name=RBR_4 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 -10 0 1 {name=l119 sig_type=std_logic lab=replica_emitter_4}
 C {lab_pin.sym} 920 50 0 1 {name=l120 sig_type=std_logic lab=erep}
 T {as q1 ballast} 980 10 0 0 0.2 0.2 {}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l122 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1220 -70 0 1 {name=l123 sig_type=std_logic lab=replica_emitter_5}
 C {lab_pin.sym} 1220 -100 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {as q1 unit} 1260 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1220 20 0 0 {name=RBR_5 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1220 20 0 0 {name=RBR_5 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -10 0 1 {name=l125 sig_type=std_logic lab=replica_emitter_5}
 C {lab_pin.sym} 1220 50 0 1 {name=l126 sig_type=std_logic lab=erep}
 T {as q1 ballast} 1280 10 0 0 0.2 0.2 {}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 1480 -100 0 0 {name=l128 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1520 -70 0 1 {name=l129 sig_type=std_logic lab=replica_emitter_6}
 C {lab_pin.sym} 1520 -100 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {as q1 unit} 1560 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1520 20 0 0 {name=RBR_6 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1520 20 0 0 {name=RBR_6 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -10 0 1 {name=l131 sig_type=std_logic lab=replica_emitter_6}
 C {lab_pin.sym} 1520 50 0 1 {name=l132 sig_type=std_logic lab=erep}
 T {as q1 ballast} 1580 10 0 0 0.2 0.2 {}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 1780 -100 0 0 {name=l134 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1820 -70 0 1 {name=l135 sig_type=std_logic lab=replica_emitter_7}
 C {lab_pin.sym} 1820 -100 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {as q1 unit} 1860 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1820 20 0 0 {name=RBR_7 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1820 20 0 0 {name=RBR_7 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -10 0 1 {name=l137 sig_type=std_logic lab=replica_emitter_7}
 C {lab_pin.sym} 1820 50 0 1 {name=l138 sig_type=std_logic lab=erep}
 T {as q1 ballast} 1880 10 0 0 0.2 0.2 {}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 2080 -100 0 0 {name=l140 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2120 -70 0 1 {name=l141 sig_type=std_logic lab=replica_emitter_8}
 C {lab_pin.sym} 2120 -100 0 1 {name=l142 sig_type=std_logic lab=vss}
 T {as q1 unit} 2160 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2120 20 0 0 {name=RBR_8 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2120 20 0 0 {name=RBR_8 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 -10 0 1 {name=l143 sig_type=std_logic lab=replica_emitter_8}
 C {lab_pin.sym} 2120 50 0 1 {name=l144 sig_type=std_logic lab=erep}
 T {as q1 ballast} 2180 10 0 0 0.2 0.2 {}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 2380 -100 0 0 {name=l146 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2420 -70 0 1 {name=l147 sig_type=std_logic lab=replica_emitter_9}
 C {lab_pin.sym} 2420 -100 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {as q1 unit} 2460 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2420 20 0 0 {name=RBR_9 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2420 20 0 0 {name=RBR_9 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2420 -10 0 1 {name=l149 sig_type=std_logic lab=replica_emitter_9}
 C {lab_pin.sym} 2420 50 0 1 {name=l150 sig_type=std_logic lab=erep}
 T {as q1 ballast} 2480 10 0 0 0.2 0.2 {}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 2680 -100 0 0 {name=l152 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2720 -70 0 1 {name=l153 sig_type=std_logic lab=replica_emitter_10}
 C {lab_pin.sym} 2720 -100 0 1 {name=l154 sig_type=std_logic lab=vss}
 T {as q1 unit} 2760 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2720 20 0 0 {name=RBR_10 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2720 20 0 0 {name=RBR_10 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2720 -10 0 1 {name=l155 sig_type=std_logic lab=replica_emitter_10}
 C {lab_pin.sym} 2720 50 0 1 {name=l156 sig_type=std_logic lab=erep}
 T {as q1 ballast} 2780 10 0 0 0.2 0.2 {}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 2980 -100 0 0 {name=l158 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 3020 -70 0 1 {name=l159 sig_type=std_logic lab=replica_emitter_11}
 C {lab_pin.sym} 3020 -100 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {as q1 unit} 3060 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 3020 20 0 0 {name=RBR_11 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 3020 20 0 0 {name=RBR_11 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -10 0 1 {name=l161 sig_type=std_logic lab=replica_emitter_11}
 C {lab_pin.sym} 3020 50 0 1 {name=l162 sig_type=std_logic lab=erep}
 T {as q1 ballast} 3080 10 0 0 0.2 0.2 {}
@@ -303,18 +303,18 @@ C {lab_pin.sym} 3280 -100 0 0 {name=l164 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 3320 -70 0 1 {name=l165 sig_type=std_logic lab=replica_emitter_12}
 C {lab_pin.sym} 3320 -100 0 1 {name=l166 sig_type=std_logic lab=vss}
 T {as q1 unit} 3360 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 3320 20 0 0 {name=RBR_12 w=0.5e-6 l=57.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 3320 20 0 0 {name=RBR_12 w=0.5e-6 l=42.75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3320 -10 0 1 {name=l167 sig_type=std_logic lab=replica_emitter_12}
 C {lab_pin.sym} 3320 50 0 1 {name=l168 sig_type=std_logic lab=erep}
 T {as q1 ballast} 3380 10 0 0 0.2 0.2 {}
 T {cascodes} 0 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QC1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QC1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 370 0 1 {name=l169 sig_type=std_logic lab=c1}
 C {lab_pin.sym} -20 400 0 0 {name=l170 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 20 430 0 1 {name=l171 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 20 400 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {nx=4, 0.75 mA an emitter} 60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 400 0 0 {name=QCR model=npn13G2 spiceprefix=X Nx=4}
+T {nx=8, its base resistance and shot noise fall on the small q1_collector node} 60 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 400 0 0 {name=QCR model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 320 370 0 1 {name=l173 sig_type=std_logic lab=rep_c}
 C {lab_pin.sym} 280 400 0 0 {name=l174 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 320 430 0 1 {name=l175 sig_type=std_logic lab=replica_collector}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 620 370 0 1 {name=l177 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 580 400 0 0 {name=l178 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 620 430 0 1 {name=l179 sig_type=std_logic lab=q2_collector}
 C {lab_pin.sym} 620 400 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {as qc1} 660 390 0 0 0.2 0.2 {}
+T {nx=4, 2.25 mA} 660 390 0 0 0.2 0.2 {}
 T {q2 units} 0 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 700 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 670 0 1 {name=l181 sig_type=std_logic lab=q2_collector}
@@ -336,7 +336,7 @@ T {nx=1, 0.75 mA, near peak ft} 60 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 20 820 0 0 {name=RB2_1 w=1.0e-6 l=29.1e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 790 0 1 {name=l185 sig_type=std_logic lab=q2_emitter_1}
 C {lab_pin.sym} 20 850 0 1 {name=l186 sig_type=std_logic lab=e2}
-T {211 ohm, sets 3 mA from vb} 80 810 0 0 0.2 0.2 {}
+T {211 ohm, 0.75 mA a unit from vb} 80 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 120 820 0 0 {name=CB2_1 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 790 0 1 {name=l187 sig_type=std_logic lab=q2_emitter_1}
 C {lab_pin.sym} 120 850 0 1 {name=l188 sig_type=std_logic lab=e2}
@@ -350,7 +350,7 @@ T {nx=1, 0.75 mA, near peak ft} 360 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 320 820 0 0 {name=RB2_2 w=1.0e-6 l=29.1e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 790 0 1 {name=l193 sig_type=std_logic lab=q2_emitter_2}
 C {lab_pin.sym} 320 850 0 1 {name=l194 sig_type=std_logic lab=e2}
-T {211 ohm, sets 3 mA from vb} 380 810 0 0 0.2 0.2 {}
+T {211 ohm, 0.75 mA a unit from vb} 380 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 820 0 0 {name=CB2_2 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 790 0 1 {name=l195 sig_type=std_logic lab=q2_emitter_2}
 C {lab_pin.sym} 420 850 0 1 {name=l196 sig_type=std_logic lab=e2}
@@ -364,76 +364,75 @@ T {nx=1, 0.75 mA, near peak ft} 660 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 620 820 0 0 {name=RB2_3 w=1.0e-6 l=29.1e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 790 0 1 {name=l201 sig_type=std_logic lab=q2_emitter_3}
 C {lab_pin.sym} 620 850 0 1 {name=l202 sig_type=std_logic lab=e2}
-T {211 ohm, sets 3 mA from vb} 680 810 0 0 0.2 0.2 {}
+T {211 ohm, 0.75 mA a unit from vb} 680 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 820 0 0 {name=CB2_3 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 790 0 1 {name=l203 sig_type=std_logic lab=q2_emitter_3}
 C {lab_pin.sym} 720 850 0 1 {name=l204 sig_type=std_logic lab=e2}
 T {603 fF bypass} 780 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 700 0 0 {name=Q2_4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 670 0 1 {name=l205 sig_type=std_logic lab=q2_collector}
-C {lab_pin.sym} 880 700 0 0 {name=l206 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 920 730 0 1 {name=l207 sig_type=std_logic lab=q2_emitter_4}
-C {lab_pin.sym} 920 700 0 1 {name=l208 sig_type=std_logic lab=vss}
-T {nx=1, 0.75 mA, near peak ft} 960 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 920 820 0 0 {name=RB2_4 w=1.0e-6 l=29.1e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 790 0 1 {name=l209 sig_type=std_logic lab=q2_emitter_4}
-C {lab_pin.sym} 920 850 0 1 {name=l210 sig_type=std_logic lab=e2}
-T {211 ohm, sets 3 mA from vb} 980 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 820 0 0 {name=CB2_4 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 790 0 1 {name=l211 sig_type=std_logic lab=q2_emitter_4}
-C {lab_pin.sym} 1020 850 0 1 {name=l212 sig_type=std_logic lab=e2}
-T {603 fF bypass} 1080 810 0 0 0.2 0.2 {}
 T {cascode base bias} 0 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 20 1100 0 0 {name=RD1 w=0.5e-6 l=363.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {the base sits at vcc/2 plus about one vbe of the stack, so it falls 1 mV/K with q1's vbe. that keeps q1's vce above 0.6 V when cold and the replica cascode's vce above 0.6 V when hot, with rep_c at vcc - 0.35 V and vcc down to 1.8 V} 0 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 20 1100 0 0 {name=RD1 w=1.0e-6 l=125.71e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 1070 0 1 {name=l213 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 1130 0 1 {name=l214 sig_type=std_logic lab=cascode_bias}
-T {5.0 kohm, 80 uA divider} 80 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 20 1220 0 0 {name=RD2 w=0.5e-6 l=1456.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 1190 0 1 {name=l215 sig_type=std_logic lab=cascode_bias}
-C {lab_pin.sym} 20 1250 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {20.0 kohm, 1.55 V loaded at 2.0 V} 80 1210 0 0 0.2 0.2 {}
+T {880 ohm, with rd2 sets the stack's share of vcc} 80 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 1200 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 20 1170 0 1 {name=l239 sig_type=std_logic lab=cascode_bias}
+C {lab_pin.sym} -20 1200 0 0 {name=l240 sig_type=std_logic lab=cascode_bias}
+C {lab_pin.sym} 20 1230 0 1 {name=l241 sig_type=std_logic lab=stack_mid}
+C {lab_pin.sym} 20 1200 0 1 {name=l242 sig_type=std_logic lab=vss}
+T {nx=8 at about 0.1 mA, vbe well below q1's} 60 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 1300 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 20 1270 0 1 {name=l243 sig_type=std_logic lab=stack_mid}
+C {lab_pin.sym} -20 1300 0 0 {name=l244 sig_type=std_logic lab=stack_mid}
+C {lab_pin.sym} 20 1330 0 1 {name=l245 sig_type=std_logic lab=stack_low}
+C {lab_pin.sym} 20 1300 0 1 {name=l246 sig_type=std_logic lab=vss}
+T {as qd1} 60 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 20 1400 0 0 {name=RD2 w=1.0e-6 l=164.29e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 1370 0 1 {name=l215 sig_type=std_logic lab=stack_low}
+C {lab_pin.sym} 20 1430 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {1.15 kohm} 80 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 1160 0 0 {name=CD1 model=cap_cmim w=40.0e-6 l=40.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1130 0 1 {name=l217 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 320 1190 0 1 {name=l218 sig_type=std_logic lab=vss}
 T {2.4 pF, cascode bases at rf ground} 380 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 620 1160 0 0 {name=RSENSE w=2.0e-6 l=56.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 620 1160 0 0 {name=RSENSE w=2.0e-6 l=42.15e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 1130 0 1 {name=l219 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 620 1190 0 1 {name=l220 sig_type=std_logic lab=vss}
-T {200 ohm, 0.6 V at 3 mA, 2 um wide} 680 1150 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1460 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1430 0 1 {name=l221 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 0 1490 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {base bus across the array} 60 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1460 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 1430 0 1 {name=l223 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 300 1490 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {emitter bus} 360 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1460 0 0 {name=CP3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 600 1430 0 1 {name=l225 sig_type=std_logic lab=q1_collector}
-C {lab_pin.sym} 600 1490 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {collector bus to qc1} 660 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1460 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 1430 0 1 {name=l227 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 900 1490 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {to match_mid} 960 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1460 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1430 0 1 {name=l229 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 1200 1490 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {from match_mid} 1260 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 1460 0 0 {name=CP6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1500 1430 0 1 {name=l231 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 1500 1490 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {emitter bus} 1560 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1460 0 0 {name=CP7 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1800 1430 0 1 {name=l233 sig_type=std_logic lab=q2_collector}
-C {lab_pin.sym} 1800 1490 0 1 {name=l234 sig_type=std_logic lab=vss}
-T {to qc2} 1860 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1460 0 0 {name=CP8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 1430 0 1 {name=l235 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 2100 1490 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {to match_out} 2160 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1460 0 0 {name=CP9 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2400 1430 0 1 {name=l237 sig_type=std_logic lab=erep}
-C {lab_pin.sym} 2400 1490 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {replica emitter bus} 2460 1450 0 0 0.2 0.2 {}
+T {150 ohm, 0.6 V at 4 mA, 2 um wide} 680 1150 0 0 0.2 0.2 {}
+T {estimated wire loads} 0 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1660 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 1630 0 1 {name=l221 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 0 1690 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {base bus across the array} 60 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1660 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 1630 0 1 {name=l223 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 300 1690 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {emitter bus} 360 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1660 0 0 {name=CP3 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 600 1630 0 1 {name=l225 sig_type=std_logic lab=q1_collector}
+C {lab_pin.sym} 600 1690 0 1 {name=l226 sig_type=std_logic lab=vss}
+T {collector bus to qc1} 660 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1660 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 1630 0 1 {name=l227 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 900 1690 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {to match_mid} 960 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1660 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 1630 0 1 {name=l229 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1200 1690 0 1 {name=l230 sig_type=std_logic lab=vss}
+T {from match_mid} 1260 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 1660 0 0 {name=CP6 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1500 1630 0 1 {name=l231 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1500 1690 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {emitter bus} 1560 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 1660 0 0 {name=CP7 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1800 1630 0 1 {name=l233 sig_type=std_logic lab=q2_collector}
+C {lab_pin.sym} 1800 1690 0 1 {name=l234 sig_type=std_logic lab=vss}
+T {to qc2} 1860 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1660 0 0 {name=CP8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2100 1630 0 1 {name=l235 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 2100 1690 0 1 {name=l236 sig_type=std_logic lab=vss}
+T {to match_out} 2160 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 1660 0 0 {name=CP9 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2400 1630 0 1 {name=l237 sig_type=std_logic lab=erep}
+C {lab_pin.sym} 2400 1690 0 1 {name=l238 sig_type=std_logic lab=vss}
+T {replica emitter bus} 2460 1650 0 0 0.2 0.2 {}

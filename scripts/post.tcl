@@ -97,6 +97,11 @@ proc post::refloop {} {
     measure::report phase_margin_deg [measure::phase_margin_deg [measure::column $data frequency] [measure::complex_column $data loop_gain]]
 }
 
+proc post::mirrorloop {} {
+    set data [table mirrorloop.dat]
+    measure::report mirror_margin_deg [measure::phase_margin_deg [measure::column $data frequency] [measure::complex_column $data mirror_loop_gain]]
+}
+
 # clock period from the last two rising edges before the given time
 proc post::clock_period {times clock level before} {
     set edges {}
@@ -121,16 +126,55 @@ proc post::cal {} {
     set period [clock_period $times [measure::column $data v(clk)] $level $done]
     measure::report calib_cycles [expr {($done - $reset) / $period}]
 
-    set at [expr {$done + 200e-9}]
-    set collector [measure::value_at $times [measure::column $data ic1] $at]
+    set rep_c [measure::column $data rep_c]
+    set collector [measure::column $data ic1]
+    set at [settled $times $rep_c $collector $done]
+    set current [measure::value_at $times $collector $at]
     set target [measure::value_at $times [measure::column $data i_target] $at]
     if {$target <= 0} {
         error "target current $target"
     }
-    measure::report ic_error_pct [expr {100.0 * abs($collector - $target) / $target}]
-    measure::report ic1_ma [expr {1e3 * $collector}]
+    measure::report ic_error_pct [expr {100.0 * abs($current - $target) / $target}]
+    measure::report ic1_ma [expr {1e3 * $current}]
     measure::report target_ma [expr {1e3 * $target}]
-    measure::report code [code_at $data $times $level $at]
+    measure::report settle_ns [expr {1e9 * ($at - $done)}]
+
+    set lowest {}
+    foreach time $times value $rep_c {
+        if {$time >= $done} {
+            lappend lowest $value
+        }
+    }
+    measure::report rep_c_min_v [measure::worst min $lowest]
+    measure::report replica_vce_v [measure::value_at $times [measure::column $data replica_vce] $at]
+    set code [code_at $data $times $level $at]
+    measure::report code $code
+    return $code
+}
+
+# the first time after calib_done from which rep_c stays within 1 mV and ic1
+# within 0.05% of their final values
+proc post::settled {times rep_c collector done} {
+    set end [lindex $times end]
+    set final_rep_c [lindex $rep_c end]
+    set final_collector [lindex $collector end]
+    set at $done
+    set moving 0
+    foreach time $times voltage $rep_c current $collector {
+        if {$time < $done} {
+            continue
+        }
+        if {abs($voltage - $final_rep_c) > 1e-3 || abs($current - $final_collector) > 5e-4 * abs($final_collector)} {
+            set moving 1
+        } elseif {$moving} {
+            set at $time
+            set moving 0
+        }
+    }
+    if {$at > $end - 100e-9} {
+        error "rep_c and ic1 settle [expr {1e9 * ($at - $done)}] ns after calib_done, within 100 ns of the end"
+    }
+    return $at
 }
 
 proc post::code_at {data times level at} {

@@ -1,12 +1,18 @@
 * three-section lumped 3-db quadrature coupler, 60.5 ghz in 50 ohm
 
-* one section of the coupled pair, each line with q of 15 at 60.5 ghz
+* one section of the coupled pair, each line the ind_q15 model
+* only the main inductors couple, so their factor is raised until the
+* mutual inductance is k l at band centre
 .subckt coupler_section a0 a1 b0 b1 l=96.7p k=0.71
-La a0 ma {l}
-Ra ma a1 {2*3.14159265358979*60.5e9*l/15}
-Lb b0 mb {l}
-Rb mb b1 {2*3.14159265358979*60.5e9*l/15}
-Kab La Lb {k}
+La a0 da {ind_main_inductance(l)}
+Rda da sa {ind_dc_resistance(l)}
+Rsa sa a1 {ind_skin_resistance(l)}
+Lsa sa a1 {ind_skin_inductance(l)}
+Lb b0 db {ind_main_inductance(l)}
+Rdb db sb {ind_dc_resistance(l)}
+Rsb sb b1 {ind_skin_resistance(l)}
+Lsb sb b1 {ind_skin_inductance(l)}
+Kab La Lb {k*l/ind_main_inductance(l)}
 .ends coupler_section
 
 * line a runs rf_in to thru, line b runs cpl to iso

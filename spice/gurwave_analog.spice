@@ -23,8 +23,8 @@ Xmatch_out c2 rf_out vcc vss match_out
 Xe_return e1 e2 erep vss e_return
 
 * bias and trim
-Xmirror rep_c cal_en sense vcc vddl vss sense_mirror
-Xbias code5 code4 code3 code2 code1 code0 cal_en vref vb gref gref vcc vddl vss bias_dac
+Xmirror rep_c rep_c cal_en sense pbias vcc vddl vss sense_mirror
+Xbias code5 code4 code3 code2 code1 code0 cal_en vref vb gref gref pbias vcc vddl vss bias_dac
 Xdivider vref half vss vref_divider
 Xcomparator sense half clk_int cmp vddl vss comparator
 

@@ -4,11 +4,13 @@
 
 * dc block, 500 ff
 * kept large because a smaller series c costs noise figure, and the
-* shunt inductor still holds the transfer to b1 near -28 db at 5 ghz
+* shunt inductor still holds the transfer to b1 near -27 db at 5 ghz
 XC1 iso b1 cap_cmim w=18.204u l=18.204u
 
-* shunt inductor, tunes out the base capacitance of q1 at 60.5 ghz
-X1 b1 vb ind_q15 l=135p
+* shunt inductor, 110 ph
+* set for the lowest noise figure at 64 ghz rather than at band centre,
+* because the noise figure rises across the band
+X1 b1 vb ind_q15 l=110p
 
 * vb decoupling, 5 pf
 * the bias dac feeds vb through its own rc, so this cap also sets that

@@ -2,8 +2,8 @@
 
 .subckt match_mid c1 b2 vb vcc vss
 
-* collector load, 276 ph, resonates the cascode output in band
-X1 c1 vcc ind_q15 l=276p
+* collector load, 220 ph, peaks the first stage near 64 ghz
+X1 c1 vcc ind_q15 l=220p
 
 * vcc decoupling at the load, 2 pf
 XC1 vcc vss cap_cmim w=36.462u l=36.462u

@@ -143,6 +143,11 @@ test cal-edges {reset at 100 ns and calib_done at 1.7 us with 20 ns clocks give 
     list [near [dict get $result calib_cycles] 80.0 0.01] [near [dict get $result ic_error_pct] 2.0 0.001] [dict get $result code]
 } -result {1 1 37}
 
+test cal-settling {ic1 is read once rep_c has come back from its dip after calib_done} -body {
+    set result [figures cal [staged [list [file join $cases cal_edges.dat] cal.dat]]]
+    list [dict get $result rep_c_min_v] [near [dict get $result settle_ns] 100.0 0.01]
+} -result {1.6 1}
+
 # the typed edges with the values of rst_n and calib_done exchanged
 proc swapped_edges {} {
     global cases scratch

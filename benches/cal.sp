@@ -1,55 +1,0 @@
-trim of the whole circuit after a 100 ns ramp, rf port terminated
-
-.include $ROOT/spice/gurwave.spice
-.model sar_trim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_trim_cosim.vvp"]
-
-* rails ramp in 100 ns through 0.2 ohm, vref steady behind 10 ohm
-Vcc vcc_s 0 pwl(0 0 100n {vdd})
-Rcc vcc_s vcc 0.2
-Vdl vddl_s 0 pwl(0 0 100n {vddl})
-Rdl vddl_s vddl 0.2
-Vref vref_s 0 1.2
-Rref vref_s vref 10
-
-* 50 mhz clock, vddl swing, 100 ps edges, 50 ohm source
-Vclk clk_s 0 pulse(0 {vddl} 10n 100p 100p 9.9n 20n)
-Rclk clk_s clk 50
-
-* quiet rf port, mixer input and pin loads
-Rsource rf_in 0 50
-Rmixer rf_out 0 100
-Cmixer rf_out 0 25f
-Cdone calib_done 0 20f
-Cc5 code_out5 0 20f
-Cc4 code_out4 0 20f
-Cc3 code_out3 0 20f
-Cc2 code_out2 0 20f
-Cc1 code_out1 0 20f
-Cc0 code_out0 0 20f
-
-XDUT rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
-+ vcc vddl vref 0 gurwave
-
-* target current, half of vref across a copy of rsense
-Ehalf target_drive 0 vref 0 0.5
-Vtarget target_drive target_top 0
-XRcopy target_top 0 0 rsil w=2.0e-6 l=56.2e-6 m=1 b=0
-
-.options method=gear reltol=1e-3
-.save v(vddl) v(clk) v(xdut.rst_n) v(calib_done) v(code_out5) v(code_out4) v(code_out3)
-+ v(code_out2) v(code_out1) v(code_out0) i(vtarget) v(xdut.xanalog.xbias.dac) v(xdut.xanalog.vb)
-+ v(xdut.xanalog.sense) v(xdut.xanalog.half)
-.save @q.xdut.xanalog.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_2.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_3.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_4.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_5.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_6.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_7.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_8.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_9.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_10.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_11.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq1_12.qnpn13g2[ic] 
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.1n 3u 0 1n
-let ic1 = @q.xdut.xanalog.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_3.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_4.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_5.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_6.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_7.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_8.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_9.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_10.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_11.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq1_12.qnpn13g2[ic]
-let i_target = i(vtarget)
-let rst_n = v(xdut.rst_n)
-wrdata cal.dat v(vddl) v(clk) rst_n v(calib_done) ic1 i_target v(code_out5) v(code_out4)
-+ v(code_out3) v(code_out2) v(code_out1) v(code_out0)
-meas tran dac_node_v find v(xdut.xanalog.xbias.dac) at=2.9u
-.endc
-.end

@@ -1,0 +1,100 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/cal.tcl, from the project's root under signoff
+
+source [file join [file dirname [info script]] rf.tcl]
+
+namespace eval cal {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc cal::search_deck {} {
+    variable root
+    join [list \
+        "gurwave trim search at dc" \
+        ".include [rf::setting SIGNOFF_HEADER]" \
+        ".include [rf::setting SIGNOFF_NETLIST]" \
+        ".include $root/spice/gurwave_analog.spice" \
+        [rf::fixture] \
+        "Rsource rf_in 0 50" "Rmixer rf_out 0 100" \
+        ".control" [rf::search] ".endc" ".end"] "\n"
+}
+
+proc cal::transient_deck {} {
+    variable root
+    set ic1 [join [lmap unit {1 2 3 4 5 6 7 8 9 10 11 12} {
+        format "@q.xdut.xanalog.xcore.xq1_%d.qnpn13g2\[ic\]" $unit
+    }] " + "]
+    join [list \
+        "gurwave trim after a 100 ns ramp, rf port terminated" \
+        ".include [rf::setting SIGNOFF_HEADER]" \
+        ".include [rf::setting SIGNOFF_NETLIST]" \
+        ".include $root/spice/gurwave.spice" \
+        {.model sar_trim_vvp d_cosim simulation="ivlng" sim_args=["./sar_trim_cosim.vvp"]} \
+        {
+* rails ramp in 100 ns through 0.2 ohm, vref steady behind 10 ohm
+Vcc vcc_s 0 pwl(0 0 100n {vdd})
+Rcc vcc_s vcc 0.2
+Vdl vddl_s 0 pwl(0 0 100n {vddl})
+Rdl vddl_s vddl 0.2
+Vref vref_s 0 1.2
+Rref vref_s vref 10
+
+* 50 mhz clock, vddl swing, 100 ps edges, 50 ohm source
+Vclk clk_s 0 pulse(0 {vddl} 10n 100p 100p 9.9n 20n)
+Rclk clk_s clk 50
+
+* quiet rf port, mixer input and pin loads
+Rsource rf_in 0 50
+Rmixer rf_out 0 100
+Cmixer rf_out 0 25f
+Cdone calib_done 0 20f
+Cc5 code_out5 0 20f
+Cc4 code_out4 0 20f
+Cc3 code_out3 0 20f
+Cc2 code_out2 0 20f
+Cc1 code_out1 0 20f
+Cc0 code_out0 0 20f
+
+XDUT rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
++ vcc vddl vref 0 gurwave
+
+* target current, half of vref across a copy of rsense
+Ehalf target_drive 0 vref 0 0.5
+Vtarget target_drive target_top 0
+XRcopy target_top 0 0 rsil w=2.0e-6 l=42.15e-6 m=1 b=0
+
+.options method=gear reltol=1e-3
+.save v(vddl) v(clk) v(xdut.rst_n) v(calib_done) v(code_out5) v(code_out4) v(code_out3)
++ v(code_out2) v(code_out1) v(code_out0) i(vtarget) v(xdut.xanalog.rep_c)
++ v(xdut.xanalog.xcore.replica_collector)} \
+        ".save [string map {" + " " "} $ic1]" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "tran 0.1n 3u 0 1n" \
+        "let ic1 = $ic1" \
+        "let i_target = i(vtarget)" \
+        "let rst_n = v(xdut.rst_n)" \
+        "let rep_c = v(xdut.xanalog.rep_c)" \
+        "let replica_vce = v(xdut.xanalog.rep_c) - v(xdut.xanalog.xcore.replica_collector)" \
+        "wrdata cal.dat v(vddl) v(clk) rst_n v(calib_done) ic1 i_target v(code_out5) v(code_out4) v(code_out3) v(code_out2) v(code_out1) v(code_out0) rep_c replica_vce" \
+        ".endc" ".end"] "\n"
+}
+
+proc cal::main {} {
+    variable root
+    set post::folder [rf::setting SIGNOFF_DIR]
+
+    set output [rf::simulate search [search_deck]]
+    set searched [rf::printed $output code]
+    measure::report code_dc $searched
+
+    set link [file join $post::folder sar_trim_cosim.vvp]
+    file delete $link
+    file link -symbolic $link [file join $root build logic sar_trim_cosim.vvp]
+    rf::simulate transient [transient_deck]
+    set code [post::cal]
+    measure::report code_distance_lsb [expr {abs($code - $searched)}]
+}
+
+if {[catch {cal::main} message]} {
+    puts stderr $message
+    exit 1
+}

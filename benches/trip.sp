@@ -1,0 +1,44 @@
+trip point of the clocked comparator, sense ramped slowly through half
+
+* logic rail and vref, each behind its source resistance
+Vdl vddl_s 0 {vddl}
+Rdl vddl_s vddl 0.2
+Vref vref_s 0 1.2
+Rref vref_s vref 10
+
+* 50 mhz clock, vddl swing, 100 ps edges, 50 ohm source
+Vclk clk_s 0 pulse(0 {vddl} 10n 100p 100p 9.9n 20n)
+Rclk clk_s clk 50
+
+* sense behind a copy of rsense, 6 mv either side of half at 0.1 mv a cycle
+Vramp ramp 0 pwl(0 0.5925 300n 0.5925 2.7u 0.6045 5.1u 0.5925)
+XRsense ramp sense 0 rsil w=2e-6 l=42.15e-6 m=1 b=0
+
+Xdivider vref half 0 vref_divider
+Xclock clk clk_int vddl 0 clock_buffer
+Xcomparator sense half clk_int cmp vddl 0 comparator
+Ccmp cmp 0 5f
+
+* decision threshold at half the logic rail
+Rmid1 vddl mid 100k
+Rmid2 mid 0 100k
+
+.options method=gear reltol=1e-4
+.save v(ramp) v(half) v(cmp) v(mid)
+
+.control
+tran 0.1n 5.1u
+meas tran half_v avg v(half) from=300n to=5.1u
+meas tran rising_at when v(cmp)=v(mid) cross=1 td=400n
+meas tran falling_at when v(cmp)=v(mid) cross=1 td=2.8u
+meas tran rising_v find v(ramp) at=rising_at
+meas tran falling_v find v(ramp) at=falling_at
+let rising_mv = 1000*(rising_v - half_v)
+let falling_mv = 1000*(falling_v - half_v)
+let offset_max_mv = abs(rising_mv)
+if abs(falling_mv) > offset_max_mv
+  let offset_max_mv = abs(falling_mv)
+end
+print rising_mv falling_mv offset_max_mv
+.endc
+.end

@@ -1,5 +1,7 @@
 # Noise figure at the slow corner is above its limit
 
-At ss, hbt_wcs, res_wcs and cap_wcs, 85 C and 1.9 V, the trimmed 2.2 mA is shared by twelve Nx=1 units, so each emitter carries about 0.18 mA. There the npn13G2 reaches an fT of only about 100 GHz (about 160 GHz per unit at 0.25 mA and 27 C), well below the 240 GHz that the budget assumed. The first stage alone then has an NFmin of 5.4 dB at 64 GHz, and with the pad and coupler in front the chain reads 8.8 dB against the 7.5 dB limit, while tt reads 5.7 dB.
+At ss, hbt_wcs, res_wcs and cap_wcs, 85 C and 1.9 V, the first cut read 8.82 dB at 64 GHz against the 7.5 dB limit, while tt at 85 C read 6.95 dB (noise bench). The trimmed 2.2 mA is shared there by twelve Nx = 1 units, about 0.18 mA each.
 
-This is not fixed within the fixed interface. Matching cannot recover it, because the chain is already within about 0.5 dB of the front loss plus the stage's NFmin. The levers are a higher current density in Q1 or more current at hot. A variant with six units of 400 ohm ballast, with the passives re-tuned, gave 5.2 dB at tt and 7.6 dB at slow and 85 C. Fewer units would require the replica mismatch budget to be derived again. Stage-1 NFmin at slow and 85 C with 2.2 mA is 5.4, 4.6, 4.2 and 3.8 dB at 64 GHz for 12, 8, 6 and 4 units.
+The cause was the first stage's headroom, not Q1's current density. The divider put the cascode bases at 1.40 V, so Q1 sat at a Vce of 0.39 V with its base-collector junction forward-biased by 0.40 V, and the Nx = 4 cascode QC1 added its base resistance and collector noise on the node between Q1 and QC1. A noise breakdown at 64 GHz gave QC1 52% of the excess noise factor, Q1 25% and the coupler 11%. A single Nx = 1 unit's NFmin at 64 GHz moves only from 2.45 to 2.33 dB between 0.18 and 0.35 mA at slow and 85 C, so fewer, denser units are a second-order lever, and they cost the replica's matching.
+
+The cascode bias, the cascode's size and the match were reworked as described in the note on first-stage headroom and noise at the slow corner, which also gives the breakdown after the change and the attempts since.

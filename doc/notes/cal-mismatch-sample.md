@@ -1,0 +1,15 @@
+# Mismatch sample 10 at slow
+
+## Failure
+
+In the first cut, slow sample 10 of the mismatch run stopped with 'timestep too small' at 300 ns, in a Q1 unit's self-heating during the ramp at -40 C, so bias_error_mismatch had no figure.
+
+## Cause
+
+The same start-up hazard as at tt and 85 C: vb was held near 0.2 V by a 4 uA start-up leak against about 9 pF of decoupling until the reference OTA had slewed, and then every HBT started from zero current at once.
+
+## Fix
+
+The start-up device described in the note on HBT start-up keeps a few tens of microamperes in every HBT from the ramp on, with selft still on for Q1 and the replica. Sample 10 at slow (seed 10, slow corner at -40 C, run with the cal bench's command and the corner's mismatch header) now runs to a figure: ic_error_pct of 2.54%, code 32, calib_cycles 80.6, rep_c's lowest value 1.554 V and the replica cascode's Vce 0.678 V.
+
+Note that the DC search and the transient are two ngspice runs of different netlists, so under mismatch they need not draw the same values for each device, which is the likely reason that their codes differ in this sample (29 and 32). This was not checked device by device. The code agreement is judged without mismatch.
