@@ -399,40 +399,3 @@ C {sg13g2_pr/rsil.sym} 620 1160 0 0 {name=RSENSE w=2.0e-6 l=42.15e-6 model=rsil 
 C {lab_pin.sym} 620 1130 0 1 {name=l219 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 620 1190 0 1 {name=l220 sig_type=std_logic lab=vss}
 T {150 ohm, 0.6 V at 4 mA, 2 um wide} 680 1150 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1660 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1630 0 1 {name=l221 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 0 1690 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {base bus across the array} 60 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1660 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 1630 0 1 {name=l223 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 300 1690 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {emitter bus} 360 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1660 0 0 {name=CP3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 600 1630 0 1 {name=l225 sig_type=std_logic lab=q1_collector}
-C {lab_pin.sym} 600 1690 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {collector bus to qc1} 660 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1660 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 1630 0 1 {name=l227 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 900 1690 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {to match_mid} 960 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1660 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1630 0 1 {name=l229 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 1200 1690 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {from match_mid} 1260 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 1660 0 0 {name=CP6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1500 1630 0 1 {name=l231 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 1500 1690 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {emitter bus} 1560 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1660 0 0 {name=CP7 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1800 1630 0 1 {name=l233 sig_type=std_logic lab=q2_collector}
-C {lab_pin.sym} 1800 1690 0 1 {name=l234 sig_type=std_logic lab=vss}
-T {to qc2} 1860 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1660 0 0 {name=CP8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 1630 0 1 {name=l235 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 2100 1690 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {to match_out} 2160 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1660 0 0 {name=CP9 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2400 1630 0 1 {name=l237 sig_type=std_logic lab=erep}
-C {lab_pin.sym} 2400 1690 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {replica emitter bus} 2460 1650 0 0 0.2 0.2 {}

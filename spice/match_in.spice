@@ -5,12 +5,15 @@
 * dc block, 500 ff
 * kept large because a smaller series c costs noise figure, and the
 * shunt inductor still holds the transfer to b1 near -27 db at 5 ghz
-XC1 iso b1 cap_cmim w=18.204u l=18.204u
+XC1 iso b1_match cap_cmim w=18.204u l=18.204u
 
 * shunt inductor, 110 ph
 * set for the lowest noise figure at 64 ghz rather than at band centre,
 * because the noise figure rises across the band
-X1 b1 vb ind_q15 l=110p
+X1 b1_match vb ind_q15 l=90p
+
+* base wiring of the drawn core, 19.7 ph lumped
+X2 b1_match b1 ind_q15 l=19.7p
 
 * vb decoupling, 5 pf
 * the bias dac feeds vb through its own rc, so this cap also sets that

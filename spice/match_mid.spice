@@ -9,11 +9,14 @@ X1 c1 vcc ind_q15 l=220p
 XC1 vcc vss cap_cmim w=36.462u l=36.462u
 
 * dc block, 50 ff, sets the impedance step into q2
-XC2 c1 b2 cap_cmim w=5.720u l=5.720u
+XC2 c1 b2_match cap_cmim w=5.720u l=5.720u
 
 * shunt inductor, 390 ph, to its own decoupled return
-X2 b2 b2_return ind_q15 l=390p
+X2 b2_match b2_return ind_q15 l=390p
 XC3 b2_return vss cap_cmim w=36.462u l=36.462u
+
+* base wiring of the drawn core, 14.3 ph lumped
+X3 b2_match b2 ind_q15 l=14.3p
 
 * isolation from vb, 500 ohm
 * the second stage's base return must not share vb's decoupling with q1,
