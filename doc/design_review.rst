@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below is a fault they could show with a failing case. The rows after the first fourteen are faults that the first cut found in its own design, and cases found in a second reading of the plan. Each row names the bench, row or run that covers it. Rows marked as closed with the corners are covered by runs that this first cut does not yet pass at every corner, and the signoff/pending list shows what is still open.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below is a fault they could show with a failing case. The first circuit that ran was then read as netlists and waveforms (findings 15 to 23), and the revised plan was read once more (findings 24 to 28). The last table holds faults that the project's own runs found. Each row names the bench, row or run that covers it, and signoff/pending lists what is still open.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +33,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 4
      - The replica error was budgeted at 27 C and 2.2 sigma, while 60 samples at 85 C with the kit's area-scaled emitter resistance need 3.1 sigma.
      - high
-     - Q1 and the replica are 12 Nx=1 units each with 800 ohm rsil ballast (about 200 mV). Closed with the corners.
+     - Q1 and the replica are 12 Nx=1 units each with 800 ohm rsil ballast (about 200 mV)..
      - row bias_error_mismatch, 20 samples at each corner, in the whole signoff run
    * - 5
      - Q1's emitters return through the degeneration inductor, whose DC resistance the replica did not see, so Q1 sat 1 to 1.7% low.
@@ -65,7 +68,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 11
      - At slow and 85 C the trimmed current is 2.2 mA and the noise figure estimate 7.0 to 7.5 dB, so the 6.8 dB target was unsupported.
      - medium
-     - Every RF budget is to be closed at slow, 85 C and 64 GHz. The first cut reads 8.82 dB there (signoff run, bench noise), above the limit, because fT at 0.18 mA a unit is near 100 GHz. Closed with the corners.
+     - Every RF budget is to be closed at slow, 85 C and 64 GHz. The first cut reads 8.82 dB there (signoff run, bench noise), above the limit, because fT at 0.18 mA a unit is near 100 GHz..
      - row nf at slow and 85 C, in the whole signoff run
    * - 12
      - The mixer's input (100 ohm in parallel with 25 fF) against a 50 ohm output costs about 0.9 dB, so the chain gain reads below S21.
@@ -82,28 +85,152 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - The por bench runs the three orders. The threshold on vcc is 1.80 V rising, from vref.
      - por bench; the supply-crossing run outside CI, not yet made
+
+First circuit
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
    * - 15
+     - NF at slow and 85 C read 8.82 dB against 7.5 dB. Q1 sat at a Vce of 0.39 V with its base-collector junction forward-biased by 0.40 V under a 1.40 V cascode base, and the Nx = 4 QC1 gave 52% of the excess noise factor.
+     - high
+     - The cascode base comes from a stack of two diode-connected Nx = 8 units over a divider, so it falls with temperature like Q1's Vbe (a base fixed at vcc minus 0.15 V failed the headroom floors at 1.8 V). QC1 and the replica's cascode are Nx = 8, Q2 has three units, the match is centred on 64 GHz, and Rsense is 150 ohm for 3.0 mA at slow and 85 C. The schematic reads 7.20 dB there. The extracted core reads 8.91 dB and misses the limit, because the drawn array puts 50 fF on b1 and 38 fF on q1_collector.
+     - row nf (pending); the RF benches print the headroom; the note on the slow noise figure holds the breakdown and the attempts
+   * - 16
+     - The comparator tripped 9.4 mV above half, because sense took -43 mV of kickback and the decoupled half -6 mV, so the clocked trim settled two codes above the RF benches' DC search.
+     - high
+     - Four rsil units drawn like Rsense sit ahead of the sense input with a MIM equal to half's, so both inputs see about 1 kohm and 2 pF. The trip bench reads at most 0.14 mV at every corner and temperature.
+     - project rows comparator_trip and trim_agreement (the cal bench prints both codes and their distance)
+   * - 17
+     - A reference arriving 3 us after the rails released the reset at once, the trim railed at code 63 and Q1 ran 29% above target.
+     - high
+     - The reset waits for vref as well, judged against the por cell's own delta-Vbe reference. Across the three corners and temperatures vref reads 1.083 to 1.092 V at release when it arrives after both rails.
+     - project row startup_vref; the note on the late reference
+   * - 18
+     - When cal_en fell, the mirror's cascode gate was kicked, rep_c fell to 0.41 V and the replica's cascode saturated for 191 ns at slow and -40 C, while Ic1 was read 200 ns after calib_done.
+     - medium
+     - A regulated mirror holds rep_c near vcc minus 0.35 V, and cal_en only opens a switch on the output device's gate, so rep_c moved by less than 2 mV in a trial of the mirror alone. The cal bench reads Ic1 once rep_c and Ic1 have settled and prints rep_c's lowest value after calib_done.
+     - project rows rep_c_floor and mirror_loop
+   * - 19
+     - The reference leg's pass device had 59 mV above Vdsat at slow, -40 C and 1.9 V, and a trim at 1.77 V moved Q1 by 1.1 to 1.6% at 2.1 V.
+     - medium
+     - A 200 um pass device and a stronger OTA output keep 127 mV and 112 mV above Vdsat at 1.75 V, slow and -40 C, in a run of bias_dac alone.
+     - row bias_error_low_rails; the supply-crossing run, not yet made
+   * - 20
+     - The inductor model held its band-centre resistance at DC, 7.35 ohm for a coupler line, which flattered the low-band rows and the pad voltage in an ESD event.
+     - medium
+     - Every inductor and the coupler's lines are the metal's DC resistance in series with a skin-effect branch, Q 15 at 60.5 GHz. The coupler's rejection went from -14.3 to -12.2 dB and the transfer to b1 from -28.6 to -27.2 dB at slow.
+     - rows esd_transfer and pad_shunt, stretch row coupler_rejection
+   * - 21
+     - Emitter wiring of a drawn array of twelve units: 60 pH of return took S11 to -9.8 dB and 100 pH took S21 to 9.2 dB, and Magic extracts no inductance.
+     - high
+     - The array is folded with each bypass capacitor over its units' ballasts and a Metal5 emitter plane, so the farthest unit's return is 17.7 pH. The estimated wiring inductance (2.5 pH on e1, 4.4 pH on e2, 19.7 pH on b1, 14.3 pH on b2) is added to e_return, match_in and match_mid.
+     - rows s21, s11 and core_s21 on the extracted core; the note on the wiring inductance
+   * - 22
+     - One mismatch sample (slow, sample 10) stopped with 'timestep too small' during the ramp at -40 C, so bias_error_mismatch had no figure.
+     - medium
+     - A start-up device brings vb up with the rails instead of after the reference OTA has slewed, and the DC search's decks carry a 10 Gohm shunt at every node. Sample 10 gives 2.54%. The device model is unchanged.
+     - row bias_error_mismatch, 60 samples
+   * - 23
+     - The search drew up to 28.6 mW for a few hundred nanoseconds, the chip draws 0.34 mA from vref, and the README gave a code that the benches did not print.
+     - low
+     - The power row is stated after calibration. The README's figures are taken from the run that it names. The search's peak and the load on vref go into the datasheet, which is not written yet.
+     - README; datasheet (pending)
+
+Revised plan
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 24
+     - A replica cascode at QC1's level under a diode-connected mirror leaves the replica's cascode at a Vce of about 0.15 V.
+     - high
+     - The regulated mirror holds rep_c near vcc minus 0.35 V. The replica cascode's Vce reads 0.65 to 0.72 V in the cal runs at tt.
+     - project row replica_cascode_headroom
+   * - 25
+     - With the kit's emitter resistance the replica's error divides by about 6.2, so 8 + 8 units total 5.1% and only 12 + 12 fit the 5% budget.
+     - high
+     - 12 + 12 units with about 200 mV of ballast.
+     - row bias_error_mismatch, 60 samples
+   * - 26
+     - NF at slow and 85 C reached only 7.26 dB in a trial with six units, and the drawn core would lose about 0.5 dB more.
+     - high
+     - Not met. The schematic reaches 7.20 dB with 12 units and Rsense of 150 ohm, not the 6.5 dB target, and the extracted core reads 8.91 dB.
+     - row nf (pending)
+   * - 27
+     - A vref-presence threshold from a Vbe spreads 1.32:1 from -40 to 85 C, and with vref ramping with the rails the rail thresholds taken from vref read good throughout.
+     - high
+     - The rail thresholds and vref's presence are all judged against the por cell's own reference, 0.899 to 0.907 V over the corners from -40 to 85 C. The por bench runs vref steady, ramped with the rails and arriving after them, at three temperatures.
+     - rows startup_fast_vcc, startup_fast_vddl, startup_slow_vcc, startup_slow_vddl and startup_vref
+   * - 28
+     - Equal MIMs do not cancel the kick when half's source is 1 kohm and sense's 136 to 273 ohm.
+     - medium
+     - As finding 16, the series rsil units give sense the same 1 kohm source as half.
+     - project rows comparator_trip and trim_agreement
+
+The project's own runs
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A
      - The comparator's set-reset latch loaded its two outputs unequally in each state, so it kept its last decision for a 1 mV input.
      - high
      - Each StrongARM output drives its own inverter ahead of a NOR latch.
      - cal bench, the search's decisions
-   * - 16
+   * - B
      - The adc bridge into the logic reported an unknown band between two thresholds, so each clock edge was two positive edges and the search ran at twice the clock.
      - high
      - One threshold at half of vddl.
      - row calib_time (80.4 cycles at tt)
-   * - 17
+   * - C
      - The master's self-heating made the operating point fail at random codes at the slow and fast corners.
      - medium
      - The master units run without self-heating. Q1 and the replica keep it, so the trimmed current still sees their heating.
      - RF benches' DC search at every corner
-   * - 18
+   * - D
      - A slow logic-rail ramp releases the reset near vddl of 1.0 V, and the 1.6 us trim then decides every bit there, below the characterised range, with the level shifters at little overdrive at slow and -40 C.
      - medium
      - The level shifters of bias_dac are sized to switch fully at vddl of 0.95 V at slow and -40 C (a DC run of the bias cells gave the same currents at 0.95 V and 1.14 V). The reset releases at 1.80 V and 1.00 V on a 1 ms ramp at slow and -40 C, and a trim with both rails held at 1.82 V and 1.02 V there leaves Q1 0.86% from its target at code 34, the code found at the nominal rails.
      - project row bias_error_low_rails
-   * - 19
+   * - E
      - With the coupler's isolated and through ports swapped, the pad reaches match_in straight along one line, but the transfer from pad to first base still reads -22.7 dB, inside its -15 dB limit, because match_in's high-pass alone rejects the low band.
      - medium
      - The esd bench also prints the pad's voltage against the source's open-circuit voltage, which the coupler's lines hold at -13.3 dB at 5 GHz and which the swap raises to 0 dB.
      - project row pad_shunt, and the planted fault coupler_ports_swapped
+   * - F
+     - With vref absent and the rails ramping together over 1 ms, the reset pulsed high for 0.5 us at vcc of 0.72 V, where the hv logic on vcc has no defined level.
+     - high
+     - An inverter on vddl holds the release delay low until the vcc divider turns on an hv NMOS near 1.3 V, and the detectors' AND is a NAND then an inverter.
+     - por bench, rows startup_slow_vcc and startup_slow_vddl
+   * - G
+     - The extracted core lost its device names, so the cal bench's probes of the Q1 units would have failed.
+     - medium
+     - Each unit's emitter is labelled with its schematic net in the drawing.
+     - cal bench on the extracted core
+   * - H
+     - The last operating point of the DC search, with cal_en low and the mirror's output leg off, failed below 85 C at slow and fast.
+     - medium
+     - A 10 Gohm shunt at every node of the search decks (at most 0.2 nA a node), which left NF unchanged within 0.01 dB.
+     - sparam, noise, esd and cal benches at every corner

@@ -40,17 +40,19 @@ Every figure below comes from the schematic (xschem leaf cells with junction are
 
 On a 1 us ramp the reset releases after both rails have settled, so those rows read the rails themselves. The trimmed code at tt is 32 at 27 C and 35 at 85 C. The trim logic's own supply power is not in ngspice, because d_cosim draws no current, so the power row counts both rails without it. The whole run took 19 minutes on 8 cores.
 
-The inductors are one lumped model of Q 15 at 60.5 GHz, whose series resistance is fixed at 2 pi 60.5 GHz L / 15 and has no temperature coefficient.
+The inductors and the coupler's lines are one lumped model: the metal's DC resistance in series with a skin-effect branch, sized so that Q is 15 at 60.5 GHz. It has no temperature coefficient.
 
 ## Running it
 
-The project needs the `signoff` command of this machine, which runs every bench at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. It also needs ngspice 45 with its d_cosim and Icarus libraries, xschem, Icarus Verilog, tclsh with tcltest, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` command of this machine, which runs every bench at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. It also needs ngspice 45 with its d_cosim and Icarus libraries, xschem, Icarus Verilog, Magic (which draws lna_core), KLayout (the kit's PCells for the larger npn13G2 devices, its DRC deck and the layout plot), netgen, tclsh with tcltest, and the IHP SG13G2 PDK under $PDK_ROOT.
 
 | Command | What it does |
 |---|---|
-| `make main` | Netlists the schematics, compiles the trim logic and runs the whole chain at typical, printing its figures |
+| `make main` | Netlists the schematics, compiles the trim logic, draws lna_core and runs the whole chain at typical, printing its figures |
 | `make test` | Builds everything and runs the measurement tests (tclsh tests/all.tcl); .ci/run calls it |
 | `make signoff` | Builds everything and runs `signoff run signoff/gurwave.toml` |
+| `make crossings` | Runs each block's shortest bench at the crossing corners of crossings/gurwave_crossings.toml and records the result, failures too, in doc/crossings.md (outside CI) |
+| `make layout-png` | Plots the drawn lna_core into doc/lna_core_layout.png with KLayout |
 
 .ci/run installs the Debian packages that it uses, builds from source, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 
@@ -59,9 +61,11 @@ The project needs the `signoff` command of this machine, which runs every bench 
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells: lna_core, bias_dac, sense_mirror, comparator, vref_divider, por, clock_buffer, out_buffer |
+| layout | the Magic Tcl script that draws lna_core, the KLayout step that makes the kit's npn13G2 PCells of larger Nx, the wiring-inductance estimate and the plot command |
+| crossings | the configuration of the crossing corners, which includes the sign-off configuration |
 | spice | hand-written passive models (ind_q15, coupler, match_in, match_mid, match_out, e_return), the d_cosim wrapper and the two levels above the cells, gurwave_analog and gurwave |
 | rtl | the trim logic sar_trim and its d_cosim wrapper |
-| benches | the sign-off benches: sparam, noise, esd (a Tcl command bench with the DC search), cal, chain, por, refloop, coupler |
-| scripts | the figure computations, in Tcl |
+| benches | the sign-off benches: sparam, noise and esd (a Tcl command bench with the DC search), cal (a Tcl command bench, the DC search and then the clocked trim), chain, por, trip, refloop, coupler, and core for lna_core's own configuration |
+| scripts | the figure computations, the crossing runs and the results table, in Tcl |
 | tests | tcltest cases of the figure computations on circuits and waveforms of known answer, and the planted faults |
 | doc | the design review and the notes on design failures |

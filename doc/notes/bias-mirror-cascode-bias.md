@@ -11,3 +11,5 @@ rhigh has a temperature coefficient of -2300 ppm/K, so the bias current rose at 
 ## Fix
 
 The bias resistor is rppd (about 89 kohm, +170 ppm/K) and the bias diode is 8/2 um. vcas is now 0.79 V at slow, 0.92 V at tt and 1.05 V at fast, and every cascode and main device is saturated from 2.2 to 4.4 mA at all three corners. The smallest margin is Mdio at slow and -40 C (Vds of 0.19 V against a Vdsat of 0.17 V at 3.35 mA).
+
+This mirror has since been replaced by the regulated mirror of the note on sense mirror regulation.

@@ -5,3 +5,16 @@ At ss, hbt_wcs, res_wcs and cap_wcs, 85 C and 1.9 V, the first cut read 8.82 dB 
 The cause was the first stage's headroom, not Q1's current density. The divider put the cascode bases at 1.40 V, so Q1 sat at a Vce of 0.39 V with its base-collector junction forward-biased by 0.40 V, and the Nx = 4 cascode QC1 added its base resistance and collector noise on the node between Q1 and QC1. A noise breakdown at 64 GHz gave QC1 52% of the excess noise factor, Q1 25% and the coupler 11%. A single Nx = 1 unit's NFmin at 64 GHz moves only from 2.45 to 2.33 dB between 0.18 and 0.35 mA at slow and 85 C, so fewer, denser units are a second-order lever, and they cost the replica's matching.
 
 The cascode bias, the cascode's size and the match were reworked as described in the note on first-stage headroom and noise at the slow corner, which also gives the breakdown after the change and the attempts since.
+
+## Attempts at the limit
+
+Each figure is the highest NF over 57 to 64 GHz from the noise bench at slow and 85 C.
+
+| Attempt | Change | NF |
+|---|---|---|
+| 1 | Vbe-stack cascode bias, QC1 and the replica's cascode at Nx = 8, match re-centred, three Q2 units (schematic, Rsense 200 ohm) | 7.66 dB |
+| 2 | Rsense 150 ohm and 600 ohm ballasts, so the trimmed current at hot rises from 2.2 to 3.0 mA (schematic) | 7.20 dB |
+| 3 | The extracted lna_core in place of the schematic and its wire loads, with the drawing's wiring inductance in the lumped networks | 8.96 dB |
+| 4 | As 3, with match_in's shunt inductor at 80, 90 and 100 pH against its 110 pH | 8.91, 8.91 and 8.93 dB |
+
+The drawn core loses 1.7 dB against the schematic. Its extraction puts 50 fF on b1 and 38 fF on q1_collector, where the schematic estimated 10 and 8 fF, because twelve interleaved units with their 20 um bypass capacitors need long base and collector lines (note on the extracted wiring capacitance). Re-tuning the match cannot recover it, since the loss is noise of QC1 reaching the output through the capacitance of the node between Q1 and QC1. A more compact first-stage array, with the cascode split so that each column has its own short collector node, is the next lever. The row stays in signoff/pending with 8.91 dB (90 pH shunt, the value committed).
