@@ -14,31 +14,7 @@ vcc, vddl, vref ─[por]─ rst_n ───────────────�
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them), and none from a layout or a model. All were made by one `signoff run signoff/gurwave.toml` (configuration gurwave) from .ci/run on a clean clone. The typical column is the tt corner at 27 C, and the worst column gives the worst value over the three corners and the temperatures that the row runs at, with where it fell. The rows that are missed stand in signoff/pending.
-
-| Figure | Limit | Bench | Typical | Worst | Where |
-|---|---|---|---|---|---|
-| S21, lowest over 57 to 64 GHz | at least 10 dB | sparam | 22.7 dB | 12.4 dB | slow, 85 C |
-| S11, highest over 57 to 64 GHz | at most -8 dB | sparam | -13.8 dB | -13.3 dB | slow, -40 C |
-| Noise figure, highest over 57 to 64 GHz, from .noise | at most 7.5 dB | noise | 5.74 dB | 8.82 dB, missed | slow, 85 C |
-| Rollett K, lowest from 1 to 120 GHz | at least 1 | sparam | 7.69 | 2.06 | fast, -40 C |
-| \|delta\|, highest from 1 to 120 GHz | at most 1 | sparam | 0.744 | 0.744 | fast, 27 C |
-| Transfer from pad to first base, 10 MHz to 5 GHz | at most -15 dB | esd | -29.2 dB | -28.6 dB | slow, -40 C |
-| Pad against the source's open-circuit voltage, 10 MHz to 5 GHz (project row) | at most -10 dB | esd | -13.3 dB | -13.2 dB | slow, 85 C |
-| Phase margin of the DAC reference loop | at least 45 deg | refloop | 76.3 deg | 73.2 deg | fast, -40 C |
-| First-stage current against target after the trim | within 5% | cal | 1.05% (-40 C), 1.72% (85 C) | 2.22% | fast, 85 C |
-| The same with mismatch, 20 samples a corner | within 5% | cal | | not measured, one run stopped | slow, sample 10 |
-| The same with both rails at 1.82 V and 1.02 V (project row) | within 5% | cal | | 0.86% | slow, -40 C |
-| Clock cycles from reset release to calib_done | at most 100 | cal | 80.4 | 80.7 | fast, 85 C |
-| Transducer gain at 60.5 GHz into the mixer's input | at least 10 dB | chain | 21.3 dB | 11.1 dB | slow, 85 C |
-| Supply power after calibration, both rails | at most 28 mW | chain | 20.0 mW | | |
-| Analog rail at reset release, 1 ms ramp | at least 1.7 V | por | 1.80 V | 1.80 V | slow, 27 C |
-| Logic rail at reset release, 1 ms ramp | at least 0.9 V | por | 1.00 V | 1.00 V | slow, -40 C |
-| Analog and logic rails at reset release, 1 us ramp | at least 1.7 V and 0.9 V | por | 2.00 V and 1.20 V | 1.90 V and 1.14 V | slow, -40 C |
-| Coupler insertion loss at 60.5 GHz, 50 ohm (stretch) | at most 2.3 dB | coupler | 1.93 dB | 2.06 dB | slow |
-| Coupler transfer from 10 MHz to 5 GHz, 50 ohm (stretch) | at most -12 dB | coupler | -14.3 dB | -14.3 dB | slow |
-
-On a 1 us ramp the reset releases after both rails have settled, so those rows read the rails themselves. The trimmed code at tt is 32 at 27 C and 35 at 85 C. The trim logic's own supply power is not in ngspice, because d_cosim draws no current, so the power row counts both rails without it. The whole run took 19 minutes on 8 cores.
+The first stage, the trim path, the reset and the drawn core have all changed since the last whole run, so that run's table no longer describes the design and has been removed. Every bench now runs on the extracted lna_core. Figures from single-bench runs on the present design are given, with the run that made each, in doc/design_review.rst and doc/notes. The one row known to miss is the noise figure at slow and 85 C, 8.91 dB against 7.5 dB on the extracted core (noise bench, slow corner, 85 C), which stands in signoff/pending with its attempts.
 
 The inductors and the coupler's lines are one lumped model: the metal's DC resistance in series with a skin-effect branch, sized so that Q is 15 at 60.5 GHz. It has no temperature coefficient.
 
