@@ -14,7 +14,7 @@ vcc, vddl, vref ─[por]─ rst_n ───────────────�
 
 ## Results
 
-The first stage, the trim path, the reset and the drawn core have all changed since the last whole run, so that run's table no longer describes the design and has been removed. Every bench now runs on the extracted lna_core. Figures from single-bench runs on the present design are given, with the run that made each, in doc/design_review.rst and doc/notes. The one row known to miss is the noise figure at slow and 85 C, 8.91 dB against 7.5 dB on the extracted core (noise bench, slow corner, 85 C), which stands in signoff/pending with its attempts.
+The first stage, the trim path, the reset and the drawn core have all changed since the last whole run, so that run's table no longer describes the design and has been removed. Every bench now runs on the extracted lna_core. Figures from single-bench runs on the present design are given, with the run that made each, in doc/design_review.rst and doc/notes. The one row known to miss is the noise figure at 85 C, 8.91 dB at slow and 7.56 dB at tt against 7.5 dB on the extracted core (noise bench in the CI run of this change), which stands in signoff/pending with its attempts.
 
 The inductors and the coupler's lines are one lumped model: the metal's DC resistance in series with a skin-effect branch, sized so that Q is 15 at 60.5 GHz. It has no temperature coefficient.
 
