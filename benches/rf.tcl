@@ -14,12 +14,21 @@ proc rf::setting {name} {
     return $::env($name)
 }
 
-proc rf::fixture {} {
+# the loads of the logic outputs' pins, 20 ff each
+proc rf::pin_loads {} {
     return {
-* a 10 gohm shunt at every node lets the operating point with cal_en low
-* converge below 85 c, and it draws at most 0.2 na a node
-.options rshunt=1e10
+Cdone calib_done 0 20f
+Cc5 code_out5 0 20f
+Cc4 code_out4 0 20f
+Cc3 code_out3 0 20f
+Cc2 code_out2 0 20f
+Cc1 code_out1 0 20f
+Cc0 code_out0 0 20f
+}
+}
 
+proc rf::fixture {} {
+    return [join [list {
 * rails through 0.2 ohm, vref and its 10 ohm source
 Vcc vcc_s 0 {vdd}
 Rcc vcc_s vcc 0.2
@@ -42,20 +51,11 @@ Vc1 code1 0 {c1*vddl}
 Vc0 code0 0 {c0*vddl}
 Vcal cal_en 0 {searching*vddl}
 Vdone calib_done_i 0 {(1-searching)*vddl}
-
-* pin loads
-Cdone calib_done 0 20f
-Cc5 code_out5 0 20f
-Cc4 code_out4 0 20f
-Cc3 code_out3 0 20f
-Cc2 code_out2 0 20f
-Cc1 code_out1 0 20f
-Cc0 code_out0 0 20f
-
+} [pin_loads] {
 XA rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
 + vcc vddl vref 0 clk_int rst_n cmp code5 code4 code3 code2 code1 code0 cal_en calib_done_i
 + gurwave_analog
-}
+}] ""]
 }
 
 # the code sources set from the bits of a control-section vector

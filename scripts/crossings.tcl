@@ -1,24 +1,33 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/crossings.tcl RECORD [BENCH ...]
+#
+# Runs each block's shortest bench at the crossing corners of
+# crossings/gurwave_crossings.toml, and the supply crossing at the lock's
+# three corners, then writes RECORD. The benches run side by side, one
+# process each, and every bench takes its corners one after the other, so
+# that no two runs share a bench's folder.
 
-set configuration crossings/gurwave_crossings.toml
-set corners {
-    slow_cold -40
-    fast_hot_low 85
-    slow_devices_fast_passives -40
-    fast_devices_slow_passives 85
+namespace eval crossings {
+    variable configuration crossings/gurwave_crossings.toml
+    variable corners {
+        slow_cold -40
+        fast_hot_low 85
+        slow_devices_fast_passives -40
+        fast_devices_slow_passives 85
+    }
+    variable benches {sparam noise esd refloop por cal coupler supply}
+    variable supply_corners {tt slow fast}
+    variable folder build/crossings
 }
-set benches {sparam noise esd refloop por cal coupler}
 
-proc run {bench corner temperature} {
-    global configuration
-    set command [list signoff sim $configuration $bench --corner $corner --at temp=$temperature]
-    set failed [catch {exec {*}$command 2>@1} output]
+# the verdict, figures and rows of one run's printed output; a run that
+# failed or printed no figure did not run, and a row not met is a miss
+proc crossings::verdict {bench corner output failed} {
     set figures {}
     set rows {}
     foreach line [split $output "\n"] {
-        if {[string match "$bench $corner *:*" $line]} {
-            lappend figures [string trim [lindex [split $line :] end]]
+        if {[string match "$bench $corner*:*" $line]} {
+            lappend figures [string trim [join [lrange [split $line :] 1 end] :]]
         } elseif {[string match "row *" $line]} {
             lappend rows [string range $line 4 end]
         }
@@ -33,40 +42,99 @@ proc run {bench corner temperature} {
     list $verdict [join $figures "; "] [join $rows "; "]
 }
 
-if {[llength $argv] < 1} {
-    puts stderr "usage: tclsh scripts/crossings.tcl RECORD \[BENCH ...\]"
-    exit 2
-}
-set record [lindex $argv 0]
-if {[llength $argv] > 1} {
-    set benches [lrange $argv 1 end]
+# one shell line a run: the command, its output in a log, its status beside it
+proc crossings::script {runs} {
+    variable configuration
+    variable folder
+    set lines {}
+    foreach {bench corner at} $runs {
+        set log [file join $folder $bench.$corner.log]
+        set command [list signoff sim $configuration $bench --corner $corner {*}$at]
+        lappend lines "[join $command] > $log 2>&1; echo \$? > $log.status"
+    }
+    join $lines "\n"
 }
 
-set lines {}
-set misses 0
-foreach {corner temperature} $corners {
+proc crossings::read_run {bench corner} {
+    variable folder
+    set log [file join $folder $bench.$corner.log]
+    set output "no output: $log is missing"
+    set failed 1
+    if {[file exists $log]} {
+        set channel [open $log r]
+        set output [read $channel]
+        close $channel
+    }
+    if {[file exists $log.status]} {
+        set channel [open $log.status r]
+        set failed [expr {[string trim [read $channel]] ne "0"}]
+        close $channel
+    }
+    verdict $bench $corner $output $failed
+}
+
+proc crossings::main {record selected} {
+    variable corners
+    variable benches
+    variable supply_corners
+    variable folder
+    if {[llength $selected]} {
+        set benches $selected
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set plan {}
+    set pipes {}
     foreach bench $benches {
-        lassign [run $bench $corner $temperature] verdict figures rows
+        set runs {}
+        foreach {corner temperature} $corners {
+            lappend runs $bench $corner [list --at temp=$temperature]
+            lappend plan $bench $corner
+        }
+        if {$bench eq "supply"} {
+            foreach corner $supply_corners {
+                lappend runs $bench $corner {}
+                lappend plan $bench $corner
+            }
+        }
+        lappend pipes [open [list | sh -c [script $runs] 2>@1] r]
+    }
+    foreach pipe $pipes {
+        read $pipe
+        catch {close $pipe}
+    }
+    set lines {}
+    set misses 0
+    foreach {bench corner} $plan {
+        lassign [read_run $bench $corner] verdict figures rows
         puts "$bench $corner: $verdict"
         if {$verdict ne "met"} {
             incr misses
         }
         lappend lines "| $bench | $corner | $verdict | $figures | $rows |"
     }
+    set channel [open $record w]
+    puts $channel "# Crossing runs\n"
+    puts $channel "Written by `make crossings` (tclsh scripts/crossings.tcl), a generated file. Each block's shortest bench is run once at the crossings of process, supply and temperature that the three sign-off corners leave out, with lna_core extracted from its drawing and the other blocks from their schematics. The supply crossing (bench supply) decides the trim at 1.75 V and 0.95 V, each reset threshold less its 50 mV tolerance, then runs the same code at 2.1 V and 1.26 V, at the lock's three corners and at the crossings. The corners are defined in crossings/gurwave_crossings.toml. A row that is missed or a bench that did not run is listed as such.\n"
+    puts $channel "| Corner | Devices | Passives | Temperature | Rails |"
+    puts $channel "|---|---|---|---|---|"
+    puts $channel "| slow_cold | ss, HBT wcs | wcs | -40 C | 1.9 V, 1.14 V |"
+    puts $channel "| fast_hot_low | ff, HBT bcs | bcs | 85 C | 1.9 V, 1.14 V |"
+    puts $channel "| slow_devices_fast_passives | ss, HBT wcs | bcs | -40 C | 1.9 V, 1.14 V |"
+    puts $channel "| fast_devices_slow_passives | ff, HBT bcs | wcs | 85 C | 1.9 V, 1.14 V |"
+    puts $channel "| tt, slow, fast | the lock's corners | | -40, 27 and 85 C | supply bench only |\n"
+    puts $channel "| Bench | Corner | Verdict | Figures | Rows |"
+    puts $channel "|---|---|---|---|---|"
+    puts $channel [join $lines "\n"]
+    puts $channel "\n$misses of [llength $lines] runs missed a row or did not run."
+    close $channel
+    return $misses
 }
 
-set channel [open $record w]
-puts $channel "# Crossing runs\n"
-puts $channel "Each block's shortest bench run once at the crossings of process, supply and temperature that the three sign-off corners leave out, on the schematic. The corners are defined in crossings/gurwave_crossings.toml, and this file is written by `make crossings` (tclsh scripts/crossings.tcl). A row that is missed or a bench that did not run is listed as such.\n"
-puts $channel "| Corner | Devices | Passives | Temperature | Rails |"
-puts $channel "|---|---|---|---|---|"
-puts $channel "| slow_cold | ss, HBT wcs | wcs | -40 C | 1.9 V, 1.14 V |"
-puts $channel "| fast_hot_low | ff, HBT bcs | bcs | 85 C | 1.9 V, 1.14 V |"
-puts $channel "| slow_devices_fast_passives | ss, HBT wcs | bcs | -40 C | 1.9 V, 1.14 V |"
-puts $channel "| fast_devices_slow_passives | ff, HBT bcs | wcs | 85 C | 1.9 V, 1.14 V |\n"
-puts $channel "| Bench | Corner | Verdict | Figures | Rows |"
-puts $channel "|---|---|---|---|---|"
-puts $channel [join $lines "\n"]
-puts $channel "\n$misses of [llength $lines] runs missed a row or did not run."
-close $channel
-exit [expr {$misses > 0}]
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 1} {
+        puts stderr "usage: tclsh scripts/crossings.tcl RECORD \[BENCH ...\]"
+        exit 2
+    }
+    exit [expr {[crossings::main [lindex $argv 0] [lrange $argv 1 end]] > 0}]
+}
