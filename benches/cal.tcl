@@ -19,11 +19,6 @@ proc cal::search_deck {} {
         ".control" [rf::search] ".endc" ".end"] "\n"
 }
 
-# ngspice lowers the truncation-error factor trtol from 7 to 1 for the whole
-# circuit once an xspice device is present; the logic's events reach the analog
-# part through bridges with their own breakpoints, so xtrtol keeps the analog
-# devices' default (a trial at tt and -40 C gave the same code and an Ic1 error
-# within 0.001 points in 57% of the time)
 proc cal::transient_deck {} {
     variable root
     set ic1 [join [lmap unit {1 2 3 4 5 6 7 8 9 10 11 12} {
@@ -66,7 +61,7 @@ XRcopy target_top 0 0 rsil w=2.0e-6 l=42.15e-6 m=1 b=0
 + v(code_out2) v(code_out1) v(code_out0) i(vtarget) v(xdut.xanalog.rep_c)
 + v(xdut.xanalog.xcore.replica_collector)} \
         ".save [string map {" + " " "} $ic1]" \
-        ".control" "set xtrtol=7" "set wr_singlescale" "set wr_vecnames" "tran 0.1n 3u 0 1n" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "tran 0.1n 3u 0 1n" \
         "let ic1 = $ic1" \
         "let i_target = i(vtarget)" \
         "let rst_n = v(xdut.rst_n)" \

@@ -45,12 +45,6 @@ XDUT rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2 code_ou
 + v(code_out5) v(code_out4) v(code_out3) v(code_out2) v(code_out1) v(code_out0)
 
 .control
-* ngspice lowers the truncation-error factor trtol from 7 to 1 for the whole
-* circuit once an xspice device is present; the logic's events reach the
-* analog part through bridges with their own breakpoints, so the default of
-* the analog devices is kept (a cal trial at tt and -40 c gave the same code
-* and an ic1 error within 0.001 points in 57% of the time)
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 0.5p 3.4025u 0 1n

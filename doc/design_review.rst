@@ -234,3 +234,13 @@ The project's own runs
      - medium
      - A 10 Gohm shunt at every node of the search decks (at most 0.2 nA a node), which left NF unchanged within 0.01 dB.
      - sparam, noise, esd and cal benches at every corner
+   * - I
+     - On the extracted core the refloop deck found no operating point at slow and 27 C (singular matrix at a ballast's inner node, then gmin and source stepping failed), and its transient operating point had not finished after 30 minutes. One mismatch sample's DC search (tt, sample 4) had no operating point at code 36.
+     - high
+     - Every deck of gurwave runs with a 10 Gohm shunt at every node and the operating point by gmin stepping from the start (signoff/gurwave.toml, [spice]). The refloop deck then runs in 7 s at that corner and the failing search point converges in 1 s with sense within 1 uV of the shunt-free figure.
+     - rows reference_loop and mirror_loop at every corner; row bias_error_mismatch, 60 samples
+   * - J
+     - The whole CI run took 85 minutes on 8 cores, mostly in the 69 cal transients and 7 chain transients, against an aim of 30.
+     - medium
+     - With the shunt of finding I the chain's operating point at zero rails no longer stalls, which took a chain run at tt from about 500 s to about 300 s, and the cal runs' searches no longer fail. A looser truncation-error factor beside the logic's cosimulation device was tried and dropped, because it lost a bit of the trim at tt and 85 C and stopped two mismatch samples.
+     - the CI run's time, reported in the README

@@ -3,3 +3,12 @@
 The first whole run with every bench on the extracted lna_core (.ci/run on a clean clone, 8 cores) took about 55 minutes for the 69 cal transients alone, each a DC search and a 3 us transient. The chain transients at -40 C, tt and slow, were still running after 21 minutes each, where the first cut's chain took a few minutes. The run had not finished 79 minutes in, against an aim of 30 minutes and a CI limit of 120.
 
 The cause is not yet isolated. Two changes meet in these decks: the extracted core adds several hundred capacitors and the wiring's series inductors, and the regulated sense mirror adds a fast local loop. The chain deck's forced time points and the cal deck's reltol of 1e-3 were set for the first cut and have not been revisited. The next step is one chain run at tt and -40 C with the schematic core against the extracted one, and one with the mirror's loop held, to see which of the two sets the step.
+
+## Causes found and fixes
+
+Both slow decks spent most of their time in two places.
+
+- The chain deck's operating point at zero rails: the same deck at tt and -40 C, stopped at 1.5 us, took 225 s as it was and 43 s with the shunt and gmin stepping of the note on the loop benches' operating point (47 s with the schematic core in place of the extraction, so the extraction itself costs little).
+- ngspice lowers the truncation-error factor trtol from 7 to 1 for the whole circuit once an xspice device is present ("Reducing trtol to 1 for xspice 'A' devices" in every log), so every analog node's step is held seven times tighter than the default. `set xtrtol=N` in a deck's control section sets it, and was tried and dropped. At 7 the cal transient at tt and -40 C took 66 s against 116 s with the same result, but at tt and 85 C the clocked trim ended at code 38 against 39 from the search (2.6 mV below the comparator's threshold at 39), and mismatch sample 3 at tt stopped at 2.17 us on a too small time step in the cascode bias stack's QD1 (signoff sim of the cal bench at tt with 20 samples). At 2 the run at 85 C kept code 39 in 90 s against 115 s, but sample 9 at tt stopped the same way at 1.97 us, where the CI run of the previous change, with trtol at 1, had finished it. The decks keep ngspice's own setting.
+
+The chain's remaining time is mostly in the tone window, where a pulse source forces about 44,000 of its 55,000 time points into 2.5 ns; that was left as it is. The CI run's time after these changes is in the README.
