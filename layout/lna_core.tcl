@@ -19,11 +19,19 @@ set cascode_bias {w 1.0 top_l 125.71 bottom_l 164.29 segment_l 42.0 diode_nx 8}
 set bias_cap {w 20.0 l 20.0 count 4}
 
 # floorplan
-set columns 3
 set tile_w 22.0
-set unit_dx 5.5
 set segment_gap 0.9
 set channel_h 4.0
+
+# first stage, about its centre: the pitch holds two ballasts side by side, and cap_near keeps a
+# far unit's topmetal1 pad 1.64 um (TM1.b) from the near cap's plate
+set stage1 {
+    pitch 8.4
+    lines {q1_collector 0.0 q1 2.9 b1 6.9 replica_collector 9.3 replica 13.3 vb 17.3 jog 17.9 near 19.1 erep 34.95}
+    cap_pitch 21.4
+    cap_near 6.4
+    strap_half 1.5
+}
 
 # the kit's npn13G2 is 6.7 um wide about its origin, with the base bar at -1.14 um and the
 # collector bar at +1.13 um; the pcells of larger nx repeat the emitter every 1.85 um
@@ -115,18 +123,16 @@ proc chain {x y w lseg count dx sign} {
     return [list [expr {$x + $last * $dx}] [expr {$y + ($last % 2 ? 1 : -1) * $head}]]
 }
 
-# tile rows: each pair of rows faces one channel of lines, the odd rows mirrored
+# second stage: tile rows, each pair of rows facing one channel, the odd rows mirrored
 
 proc unit_geometry {sizes} {
     dict with sizes {}
     set lseg [expr {$ballast_l / $ballast_segments}]
     set zone [expr {max($bypass_l + 1.2, $lseg + 1.3)}]
     set geometry [dict create lseg $lseg]
-    dict set geometry emitter_line 0.5
     dict set geometry centre [expr {1.3 + $zone / 2.0}]
     set top [expr {1.3 + $zone}]
-    dict set geometry near_replica [expr {$top + 0.6}]
-    dict set geometry near_main [expr {$top + 2.2}]
+    dict set geometry near [expr {$top + 2.2}]
     dict set geometry device [expr {$top + 6.4}]
     dict set geometry height [expr {$top + 6.4 + 4.08}]
     return $geometry
@@ -139,9 +145,8 @@ proc stub {x from to} {
     around via1 $x $to 0.3
 }
 
-# one transistor with its ballast, and for a main unit its bypass feed; channel holds the y of
-# the channel's line for each kind, and a turned unit faces it with its base, not its collector
-proc unit_cell {ux step row kind sizes geometry channel emitter turned} {
+# one transistor with its ballast and its bypass feed; it faces the channel's line with its base
+proc unit_cell {ux row sizes geometry channel emitter} {
     dict with sizes {}
     dict with geometry {}
     set y0 [dict get $row y0]
@@ -150,19 +155,16 @@ proc unit_cell {ux step row kind sizes geometry channel emitter turned} {
     set at [list apply {{y0 flip height y} {expr {$flip ? $y0 + $height - $y : $y0 + $y}}} $y0 $flip $height]
 
     set ey [{*}$at $device]
-    set facing [expr {$flip ^ $turned}]
+    set facing [expr {!$flip}]
     npn $ux $ey $facing
     set outward [expr {$facing ? -1 : 1}]
 
-    # the facing row's stub of the other kind lands at the same x, so the two kinds keep apart
-    set near [{*}$at [dict get $geometry near_$kind]]
-    set far [dict get $channel $kind]
-    set sx [expr {$ux + ($kind eq "main" ? -0.5 : 0.5)}]
-    stub $sx [expr {$ey - $outward * 1.14}] [expr {$turned ? $far : $near}]
-    stub $sx [expr {$ey + $outward * 1.13}] [expr {$turned ? $near : $far}]
+    set sx [expr {$ux - 0.5}]
+    stub $sx [expr {$ey - $outward * 1.14}] $channel
+    stub $sx [expr {$ey + $outward * 1.13}] [{*}$at $near]
 
     set cy [{*}$at $centre]
-    lassign [chain $ux $cy $ballast_w $lseg $ballast_segments [expr {$step * ($ballast_w + $::segment_gap)}] $sign] fx fy
+    lassign [chain $ux $cy $ballast_w $lseg $ballast_segments [expr {$ballast_w + $::segment_gap}] $sign] fx fy
     set head [expr {$cy + $sign * ($lseg / 2.0 + 0.2)}]
 
     around via2 $ux $ey 0.5
@@ -174,30 +176,24 @@ proc unit_cell {ux step row kind sizes geometry channel emitter turned} {
     box [grid [expr {$ux - 0.3}]]um [grid [expr {$y - 0.3}]]um [grid [expr {$ux + 0.3}]]um [grid [expr {$y + 0.3}]]um
     label $emitter c metal3
 
-    if {$kind eq "main"} {
-        foreach level {2 3 4} {around via$level $ux $ey 0.8}
-        clear metal5 [expr {$ux - 1.6}] [expr {$ey - 1.6}] [expr {$ux + 1.6}] [expr {$ey + 1.6}]
-        around via4 $ux $ey 1.0
-        around via5 $ux $ey 1.0
-        set plate [expr {$cy + $sign * ($bypass_l / 2.0 - 1.0)}]
-        rect metal6 [expr {$ux - 1.5}] [expr {$ey + $sign * 1.5}] [expr {$ux + 1.5}] $plate
-        stack $fx $fy 1 5
-    } else {
-        set bus [{*}$at $emitter_line]
-        rect metal1 [expr {$fx - 0.25}] $fy [expr {$fx + 0.25}] $bus
-        around via1 $fx $bus 0.3
-    }
+    foreach level {2 3 4} {around via$level $ux $ey 0.8}
+    clear metal5 [expr {$ux - 1.6}] [expr {$ey - 1.6}] [expr {$ux + 1.6}] [expr {$ey + 1.6}]
+    around via4 $ux $ey 1.0
+    around via5 $ux $ey 1.0
+    set plate [expr {$cy + $sign * ($bypass_l / 2.0 - 1.0)}]
+    rect metal6 [expr {$ux - 1.5}] [expr {$ey + $sign * 1.5}] [expr {$ux + 1.5}] $plate
+    stack $fx $fy 1 5
 }
 
-# rows of tiles; slots holds {offset kind} for each tile, swapped on alternate tiles when interleaved
-proc block {x0 y0 columns rows slots interleave sizes plane emitters turned} {
+# rows of tiles, one unit and its bypass a tile, over one emitter plane
+proc block {x0 y0 columns rows sizes plane emitter} {
     global tile_w channel_h
     set geometry [unit_geometry $sizes]
     set height [dict get $geometry height]
     set right [expr {$x0 + $columns * $tile_w}]
     set top [expr {$y0 + $rows * $height + $rows / 2 * $channel_h}]
     set found [dict create right $right top $top]
-    set serials [dict create main 0 replica 0]
+    set serial 0
     rect metal5 $x0 $y0 $right $top
     box [grid [expr {($x0 + $right) / 2.0}]]um [grid [expr {($y0 + $top) / 2.0}]]um [grid [expr {($x0 + $right) / 2.0 + 1}]]um [grid [expr {($y0 + $top) / 2.0 + 1}]]um
     label $plane c metal5
@@ -207,60 +203,41 @@ proc block {x0 y0 columns rows slots interleave sizes plane emitters turned} {
         set flip [expr {$r % 2}]
         set ry [expr {$y0 + $r * $height + ($r + 1) / 2 * $channel_h}]
         set row [dict create y0 $ry flip $flip]
-        set channel [expr {$flip ? $ry - $channel_h : $ry + $height}]
-        set lines [dict create main [expr {$channel + 0.9}] replica [expr {$channel + 3.1}]]
+        set channel [expr {($flip ? $ry - $channel_h : $ry + $height) + 0.9}]
         if {!$flip} {
-            dict lappend found channel_main [dict get $lines main]
-            dict lappend found channel_replica [dict get $lines replica]
+            dict lappend found channel $channel
         }
         set at [expr {$flip ? $ry + $height : $ry}]
         set sign [expr {$flip ? -1 : 1}]
-        foreach kind {near_main near_replica emitter_line} {
-            dict lappend found $kind [expr {$at + $sign * [dict get $geometry $kind]}]
-        }
-        for {set c 0} {$c < $columns} {incr c} {
+        dict lappend found near [expr {$at + $sign * [dict get $geometry near]}]
+        for {set c 0} {$c < $columns && $serial < [dict get $sizes count]} {incr c} {
             set mid [expr {$x0 + ($c + 0.5) * $tile_w}]
-            set tile $slots
-            if {$interleave && ($r + $c) % 2} {
-                set tile {}
-                foreach slot $slots {lappend tile [list [expr {-[lindex $slot 0]}] [lindex $slot 1]]}
-            }
-            set bypassed 0
-            foreach slot $tile {
-                lassign $slot dx kind
-                if {[dict get $serials $kind] >= [dict get $sizes count]} continue
-                set bypassed [expr {$bypassed || $kind eq "main"}]
-                set step [expr {$dx > 0 ? -1 : 1}]
-                dict incr serials $kind
-                set emitter [dict get $emitters $kind]_[dict get $serials $kind]
-                unit_cell [expr {$mid + $dx}] $step $row $kind $sizes $geometry $lines $emitter $turned
-            }
-            if {$bypassed} {
-                mim $mid [expr {$at + $sign * [dict get $geometry centre]}] [dict get $sizes bypass_w] [dict get $sizes bypass_l]
-            }
+            incr serial
+            unit_cell $mid $row $sizes $geometry $channel ${emitter}_$serial
+            mim $mid [expr {$at + $sign * [dict get $geometry centre]}] [dict get $sizes bypass_w] [dict get $sizes bypass_l]
         }
     }
     return $found
 }
 
 # horizontal lines on metal2 and the vertical bus on metal3 (or metal4) that gathers them
-proc bus {ys x0 x1 bus_x layer {half 0.2}} {
+proc bus {ys x0 x1 bus_x layer {half 0.2} {spine 0.4}} {
     foreach y $ys {
         rect metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
         if {$layer eq "metal3"} {
-            around via2 $bus_x $y 0.3
+            around via2 $bus_x $y [expr {max(0.3, $half)}]
         } else {
             stack $bus_x $y 2 4
         }
     }
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    rect $layer [expr {$bus_x - 0.4}] [expr {$low - 0.3}] [expr {$bus_x + 0.4}] [expr {$high + 0.3}]
+    rect $layer [expr {$bus_x - $spine}] [expr {$low - 0.3}] [expr {$bus_x + $spine}] [expr {$high + 0.3}]
 }
 
 # one cascode transistor of nx emitters, its emitter strapped on metal3 to emitter_x; its
 # base and collector are taken out on the other side, the base to a metal2 riser
-proc cascode {x y nx side emitter_x emitter_net collector_net} {
+proc cascode {x y nx side emitter_x emitter_net collector_net {strap 1}} {
     set span [expr {($nx - 1) * 1.85}]
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     if {$nx == 1} {
@@ -270,9 +247,16 @@ proc cascode {x y nx side emitter_x emitter_net collector_net} {
     }
     set first [expr {$x - 0.6}]
     set last [expr {$x + $span + 0.6}]
-    rect via2 $first [expr {$y - 0.55}] $last [expr {$y + 0.45}]
-    rect metal3 [expr {min($emitter_x, $first)}] [expr {$y - 0.55}] [expr {max($emitter_x, $last)}] [expr {$y + 0.45}]
-    label $emitter_net c metal3
+    if {$strap} {
+        rect via2 $first [expr {$y - 0.55}] $last [expr {$y + 0.45}]
+        rect metal3 [expr {min($emitter_x, $first)}] [expr {$y - 0.55}] [expr {max($emitter_x, $last)}] [expr {$y + 0.45}]
+        label $emitter_net c metal3
+    } else {
+        # the pcell's own metal2 strip already joins the emitters; a metal3 strap over it
+        # would only add capacitance to the node
+        rect metal2 [expr {min($emitter_x, $first)}] [expr {$y - 0.25}] $first [expr {$y + 0.25}]
+        label $emitter_net c metal2
+    }
 
     set edge [expr {$side > 0 ? $x + $span + 3.35 : $x - 3.35}]
     set base_x [expr {$edge + $side * 1.0}]
@@ -297,24 +281,166 @@ if {[llength $widths]} {
     gds read build/layout/npn13G2_nx.gds
 }
 
-# first stage: Q1 and replica units interleaved, two a tile, every tile under Q1's bypass
+# first stage: two Q1 rows either side of q1_collector and a replica row beyond each, the lower
+# half the upper one turned by 180 degrees, so that Q1 and the replica share one centroid. the
+# bypass caps cover the array except the band that holds Q1's emitter stacks
 
-set q1 [block 0 0 $columns [expr {[dict get $unit count] / $columns}] [list [list -$unit_dx main] [list $unit_dx replica]] 1 $unit e1 {main q1_emitter replica replica_emitter} 0]
+# offsets (u, v) in the upper half about the array's centre; side -1 turns them by 180 degrees
+proc at_x {u} {
+    upvar 1 cx cx side side
+    return [expr {$cx + $side * $u}]
+}
+proc at_y {v} {
+    upvar 1 cy cy side side
+    return [expr {$cy + $side * $v}]
+}
+proc urect {layer u0 v0 u1 v1} {
+    upvar 1 cx cx cy cy side side
+    rect $layer [at_x $u0] [at_y $v0] [at_x $u1] [at_y $v1]
+}
+
+# one Q1 or replica unit in column u with its ballast; a Q1 unit's emitter also rises to
+# topmetal1 and reaches its bypass at (cap_u, cap_v), on topmetal2 when that cap is in the far row
+proc stage1_unit {cx cy side u kind emitter sizes lines cap} {
+    dict with sizes {}
+    set lseg [expr {$ballast_l / $ballast_segments}]
+    set row [dict get $lines $kind]
+    set segment_pitch [expr {$ballast_w + $::segment_gap}]
+    if {$kind eq "q1"} {
+        set base_line [dict get $lines b1]
+        set collector_line [dict get $lines q1_collector]
+        set first 0.0
+        set step [expr {-$segment_pitch}]
+    } else {
+        set base_line [dict get $lines vb]
+        set collector_line [dict get $lines replica_collector]
+        set first $segment_pitch
+        set step $segment_pitch
+    }
+    set near [dict get $lines near]
+
+    # the collector faces the middle in both halves
+    set x [at_x $u]
+    set y [at_y $row]
+    npn $x $y [expr {$side > 0}]
+    stub $x [at_y [expr {$row + 1.14}]] [at_y $base_line]
+    stub $x [at_y [expr {$row - 1.13}]] [at_y $collector_line]
+
+    set centre [expr {$near + $lseg / 2.0 + 0.2}]
+    lassign [chain [at_x [expr {$u + $first}]] [at_y $centre] $ballast_w $lseg $ballast_segments [expr {$side * $step}] [expr {-$side}]] fx fy
+
+    if {$kind eq "q1"} {
+        foreach level {2 3 4} {around via$level $x $y 0.8}
+        clear metal5 [expr {$x - 1.6}] [expr {$y - 1.6}] [expr {$x + 1.6}] [expr {$y + 1.6}]
+        around via4 $x $y 1.0
+        around via5 $x $y 1.0
+        urect metal4 [expr {$u - 0.5}] $row [expr {$u + 0.5}] $near
+        stack $x [at_y $near] 1 4
+        stack $fx $fy 1 5
+        set label_layer metal4
+
+        lassign $cap cap_u cap_v far
+        set half [dict get $::stage1 strap_half]
+        set limit [expr {10.0 - 0.2 - $half - 0.3}]
+        set strap_u [expr {min(max($u, $cap_u - $limit), $cap_u + $limit)}]
+        set edge [expr {$cap_v - 10.0}]
+        around metal6 $x $y $half
+        if {$far} {
+            around via6 $x $y 1.0
+            set land [expr {$edge + 2.0}]
+            urect metal7 [expr {$u - $half}] [expr {$row - 1.0}] [expr {$u + $half}] [expr {$land + 1.0}]
+            around via6 $x [at_y $land] 1.0
+        } else {
+            urect metal6 [expr {min($u, $strap_u) - $half}] [expr {$row - $half}] [expr {max($u, $strap_u) + $half}] [expr {$row + $half}]
+            urect metal6 [expr {$strap_u - $half}] $row [expr {$strap_u + $half}] [expr {$edge + 1.0}]
+        }
+    } else {
+        around via2 $x $y 0.5
+        set jog [dict get $lines jog]
+        urect metal3 [expr {$u - 0.3}] $row [expr {$u + 0.3}] [expr {$jog + 0.3}]
+        urect metal3 [expr {$u - 0.3}] [expr {$jog - 0.3}] [expr {$u + $first + 0.3}] [expr {$jog + 0.3}]
+        urect metal3 [expr {$u + $first - 0.3}] [expr {$jog - 0.3}] [expr {$u + $first + 0.3}] $near
+        stack [at_x [expr {$u + $first}]] [at_y $near] 1 3
+        around via1 $fx $fy 0.3
+        rect metal2 [expr {$fx - 0.25}] $fy [expr {$fx + 0.25}] [at_y [dict get $lines erep]]
+        set label_layer metal3
+    }
+
+    # named as in the schematic, so that a bench can probe each unit of the extracted netlist
+    set ly [at_y [expr {$row + 2.6}]]
+    box [grid [expr {$x - 0.3}]]um [grid [expr {$ly - 0.3}]]um [grid [expr {$x + 0.3}]]um [grid [expr {$ly + 0.3}]]um
+    label $emitter c $label_layer
+}
+
+# the whole first stage, its lower left corner at (x0, y0); returns its extent and line heights
+proc stage1_block {x0 y0 sizes} {
+    set pitch [dict get $::stage1 pitch]
+    set lines [dict get $::stage1 lines]
+    set cap_pitch [dict get $::stage1 cap_pitch]
+    set cap_near [dict get $::stage1 cap_near]
+    set columns [expr {[dict get $sizes count] / 2}]
+    set half_w [expr {$cap_pitch + 10.6}]
+    set half_h [expr {$cap_near + $cap_pitch + 20.6}]
+    set cx [expr {$x0 + $half_w}]
+    set cy [expr {$y0 + $half_h}]
+
+    rect metal5 $x0 $y0 [expr {$cx + $half_w}] [expr {$cy + $half_h}]
+    box [grid $cx]um [grid $cy]um [grid [expr {$cx + 1}]]um [grid [expr {$cy + 1}]]um
+    label e1 c metal5
+    port make
+
+    # each pair of columns shares a column of caps. the unit nearer the caps' centre line (the
+    # right one in the middle pair) takes the far cap on topmetal2, over the near cap, and the
+    # other takes the near cap on topmetal1
+    set serial 0
+    foreach side {1 -1} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set u [expr {($c - ($columns - 1) / 2.0) * $pitch}]
+            set pair [expr {$c / 2}]
+            set cap_u [expr {($pair - 1) * $cap_pitch}]
+            set far [expr {abs($u - $cap_u) < $pitch / 2.0 || $c == $columns / 2}]
+            set cap_v [expr {$cap_near + 10.0 + ($far ? $cap_pitch : 0.0)}]
+            incr serial
+            stage1_unit $cx $cy $side $u q1 q1_emitter_$serial $sizes $lines [list $cap_u $cap_v $far]
+            stage1_unit $cx $cy $side $u replica replica_emitter_$serial $sizes $lines {}
+            if {$side > 0} {
+                mim [expr {$cx + $cap_u}] [expr {$cy + $cap_v}] [dict get $sizes bypass_w] [dict get $sizes bypass_l]
+                mim [expr {$cx + $cap_u}] [expr {$cy - $cap_v}] [dict get $sizes bypass_w] [dict get $sizes bypass_l]
+            }
+        }
+    }
+
+    set reach [expr {($columns - 1) / 2.0 * $pitch + 0.3}]
+    set found [dict create right [expr {$cx + $half_w}] top [expr {$cy + $half_h}] cx $cx cy $cy reach $reach]
+    foreach {name v} $lines {
+        dict set found $name [list [expr {$cy - $v}] [expr {$cy + $v}]]
+    }
+    return $found
+}
+
+set q1 [stage1_block 0 0 $unit]
 set right [dict get $q1 right]
 set top [dict get $q1 top]
-bus [dict get $q1 near_main] 0.3 [expr {$right + 1.4}] [expr {$right + 1.0}] metal3
-bus [dict get $q1 channel_main] 0.3 [expr {$right + 3.1}] [expr {$right + 2.6}] metal3
-bus [dict get $q1 near_replica] -1.4 [expr {$right - 0.3}] -1.0 metal3
-bus [dict get $q1 channel_replica] -3.1 [expr {$right - 0.3}] -2.6 metal3
-bus [dict get $q1 emitter_line] -4.6 [expr {$right - 0.3}] -4.2 metal4
-pin b1 metal3 [expr {$right + 0.6}] [expr {$top / 2.0 - 0.5}] [expr {$right + 1.4}] [expr {$top / 2.0 + 0.5}]
-pin vb metal3 -1.4 [expr {$top / 2.0 - 0.5}] -0.6 [expr {$top / 2.0 + 0.5}]
-pin erep metal4 -4.6 [expr {$top / 2.0 - 0.5}] -3.8 [expr {$top / 2.0 + 0.5}]
+set cx [dict get $q1 cx]
+set middle [dict get $q1 cy]
+set reach [dict get $q1 reach]
 
-# the replica's cascode sits clear of the emitter bus's vias at the middle rows
-set middle [expr {([lindex [dict get $q1 channel_main] 0] + [lindex [dict get $q1 channel_main] end]) / 2.0}]
+# first-stage lines and pins
+set b1_x [expr {$cx - $reach - 4.0}]
+# wide base lines, for less series inductance in the input match
+bus [dict get $q1 b1] [expr {$b1_x - 1.0}] [expr {$cx + $reach}] $b1_x metal3 0.5 1.0
+bus [dict get $q1 replica_collector] -3.1 [expr {$cx + $reach}] -2.6 metal3
+bus [dict get $q1 vb] -1.4 [expr {$cx + $reach}] -1.0 metal3
+bus [dict get $q1 erep] -4.6 [expr {$cx + $reach + 4.2}] -4.2 metal4
+pin b1 metal3 [expr {$b1_x - 1.0}] [expr {$middle - 0.5}] [expr {$b1_x + 1.0}] [expr {$middle + 0.5}]
+pin vb metal3 -1.4 [expr {$middle - 0.5}] -0.6 [expr {$middle + 0.5}]
+pin erep metal4 -4.6 [expr {$middle - 0.5}] -3.8 [expr {$middle + 0.5}]
+
+# qc1 in a notch of the emitter plane, fed straight along the band
+set qc1_x [expr {$cx + $reach + 5.0}]
+clear metal5 [expr {$cx + $reach + 2.2}] [expr {$middle - 5.8}] [expr {$right + 0.1}] [expr {$middle + 5.8}]
 set nx [dict get $cascode_nx qc1]
-set qc1 [cascode [expr {$right + 7.0}] $middle $nx 1 [expr {$right + 2.6}] q1_collector c1]
+set qc1 [cascode $qc1_x $middle $nx 1 [expr {$cx - $reach}] q1_collector c1 0]
 set nx [dict get $cascode_nx qcr]
 set qcr [cascode [expr {-7.0 - ($nx - 1) * 1.85}] [expr {$middle + 6.0}] $nx -1 -2.6 replica_collector rep_c]
 
@@ -324,12 +450,12 @@ set x0 [expr {[dict get $qc1 outer] + 4.0}]
 set height [expr {2 * [dict get [unit_geometry $stage2] height] + $channel_h}]
 set y0 [grid [expr {($top - $height) / 2.0}]]
 set columns2 [expr {([dict get $stage2 count] + 1) / 2}]
-set q2 [block $x0 $y0 $columns2 2 {{0 main}} 0 $stage2 e2 {main q2_emitter} 1]
+set q2 [block $x0 $y0 $columns2 2 $stage2 e2 q2_emitter]
 set right2 [dict get $q2 right]
-set middle2 [dict get $q2 channel_main]
+set middle2 [dict get $q2 channel]
 rect metal2 [expr {$x0 - 2.0}] [expr {$middle2 - 0.2}] [expr {$right2 - $tile_w / 2.0 + 0.8}] [expr {$middle2 + 0.2}]
 pin b2 metal2 [expr {$x0 - 2.0}] [expr {$middle2 - 0.2}] [expr {$x0 - 1.2}] [expr {$middle2 + 0.2}]
-bus [dict get $q2 near_main] [expr {$x0 + 0.3}] [expr {$right2 + 3.1}] [expr {$right2 + 2.6}] metal3
+bus [dict get $q2 near] [expr {$x0 + 0.3}] [expr {$right2 + 3.1}] [expr {$right2 + 2.6}] metal3
 set nx [dict get $cascode_nx qc2]
 set qc2 [cascode [expr {$right2 + 7.0}] $middle2 $nx 1 [expr {$right2 + 2.6}] q2_collector c2]
 

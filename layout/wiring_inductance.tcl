@@ -52,55 +52,58 @@ set m2 0.49
 set m3 0.49
 set m5 0.49
 set tm1 2.0
+set tm2 3.0
+
+# width of the first stage's base lines
+set b1_w 1.0
 
 # lengths and widths as drawn by layout/lna_core.tcl; every block is symmetric about its port,
 # so the halves not listed add the same again, which the shares and counts below include
 
 # each unit's feed to its bypass: the via stack from metal2 up to topmetal1 (about 5 um high,
-# 2 um square) and the topmetal1 strap, 3 um wide, from the emitter to the plate's edge; then
-# the metal5 plane, 66 um wide, 12 um from the inner rows' caps to the port and 46.2 um more
-# to the outer rows'
+# 2 um square); the inner unit of each pair then takes a topmetal1 strap, 3 um wide, 3.7 um to its
+# cap in the near row, the outer one a topmetal2 strap, 3 um wide, 28.9 um over the near row to its
+# cap in the far row; then the metal5 plane, 64 um wide, 16.4 um from the near row's caps to e1 at
+# the band's middle and 21.4 um more to the far row's
 set q1_emitter {}
-for {set k 0} {$k < 12} {incr k} {
-    lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] [expr {$k == 0}]] [list 7.2 3.0 $tm1 [expr {1 / 12.0}] [expr {$k == 0}]]
+for {set k 0} {$k < 6} {incr k} {
+    lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] 0] [list 3.7 3.0 $tm1 [expr {1 / 12.0}] 0]
+    lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] [expr {$k == 0}]] [list 28.9 3.0 $tm2 [expr {1 / 12.0}] [expr {$k == 0}]]
 }
 foreach half {0 1} {
-    lappend q1_emitter [list 12.0 66.0 $m5 0.5 [expr {$half == 0}]] [list 46.2 66.0 $m5 0.25 [expr {$half == 0}]]
+    lappend q1_emitter [list 16.4 64.0 $m5 0.5 [expr {$half == 0}]] [list 21.4 64.0 $m5 0.25 [expr {$half == 0}]]
 }
 feed "q1 emitter" $q1_emitter
 
-# b1: the metal3 bus, 0.8 um wide, from the port to the inner and outer rows' lines, each row's
-# metal2 line, 0.4 um wide, tapped at its three units' stubs, and the 3 um metal1 stubs
+# b1: the metal3 spine, 2 um wide, 6.9 um from the port to each row's line, each line on
+# metal2 (b1_w), 4.3 um to its first unit and 8.4 um between units, and 2.9 um metal1 stubs
 set b1 {}
 foreach half {0 1} {
     set on [expr {$half == 0}]
-    lappend b1 [list 24.7 0.8 $m3 0.5 $on] [list 20.6 0.8 $m3 0.25 $on]
-    lappend b1 [list 18 0.4 $m2 0.25 $on] [list 11 0.4 $m2 0.1667 $on] [list 33 0.4 $m2 0.0833 $on]
-    lappend b1 [list 7 0.4 $m2 0.25 0] [list 33 0.4 $m2 0.1667 0] [list 11 0.4 $m2 0.0833 0]
-}
-for {set k 0} {$k < 12} {incr k} {
-    lappend b1 [list 3.0 0.4 $m1 [expr {1 / 12.0}] [expr {$k == 0}]]
-}
-feed "q1 base" $b1
-
-# q1_collector: the 4 um metal3 strap from qc1, the metal3 bus, 1 um wide, 35 um to each
-# channel, each channel's metal2 line, 0.4 um wide, tapped by six units, and 3.9 um stubs
-set q1c [list [list 4.0 1.0 $m3 1.0 1]]
-foreach half {0 1} {
-    set on [expr {$half == 0}]
-    lappend q1c [list 35.0 1.0 $m3 0.5 $on] [list 8.6 0.4 $m2 0.5 $on]
+    lappend b1 [list 6.9 2.0 $m3 0.5 $on] [list 4.3 $b1_w $m2 0.5 $on]
     foreach left {5 4 3 2 1} {
-        lappend q1c [list 11.0 0.4 $m2 [expr {$left / 12.0}] $on]
+        lappend b1 [list 8.4 $b1_w $m2 [expr {$left / 12.0}] $on]
     }
 }
 for {set k 0} {$k < 12} {incr k} {
-    lappend q1c [list 3.9 0.4 $m1 [expr {1 / 12.0}] [expr {$k == 0}]]
+    lappend b1 [list 2.9 0.4 $m1 [expr {1 / 12.0}] [expr {$k == 0}]]
+}
+feed "q1 base" $b1
+
+# q1_collector: one metal2 line, 0.5 um wide, from qc1's emitter strip 4.4 um to the first pair of
+# units and 8.4 um between pairs, and 1.8 um metal1 stubs
+set q1c [list [list 4.4 0.5 $m2 1.0 1]]
+foreach left {5 4 3 2 1} {
+    lappend q1c [list 8.4 0.5 $m2 [expr {$left / 6.0}] 1]
+}
+for {set k 0} {$k < 12} {incr k} {
+    lappend q1c [list 1.8 0.4 $m1 [expr {1 / 12.0}] [expr {$k == 0}]]
 }
 feed "q1 collector" $q1c
 
 # the replica carries no signal: its emitters leave through their ballasts to the metal2 erep
-# lines, 0.4 um wide and 71 um, and the metal4 bus, 0.8 um wide and 45 um to the port
-feed "replica emitter" [list [list 71.0 0.4 $m2 0.25 1] [list 24.7 0.8 $m3 0.5 1] [list 20.6 0.8 $m3 0.25 1]]
+# lines, 0.4 um wide and 62 um, and the metal4 spine, 0.8 um wide and 35 um to the port
+feed "replica emitter" [list [list 62.0 0.4 $m2 0.25 1] [list 35.0 0.8 $m3 0.5 1]]
 
 # q2, three units: the same feed to each bypass, then the metal5 plane, 44 um wide, 23.1 um from
 # each row's caps to the port; the lower row holds two units, the upper one

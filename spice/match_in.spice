@@ -12,8 +12,8 @@ XC1 iso b1_match cap_cmim w=18.204u l=18.204u
 * because the noise figure rises across the band
 X1 b1_match vb ind_q15 l=90p
 
-* base wiring of the drawn core, 19.7 ph lumped
-X2 b1_match b1 ind_q15 l=19.7p
+* base wiring of the drawn core, 7.2 ph lumped
+X2 b1_match b1 ind_q15 l=7.2p
 
 * vb decoupling, 5 pf
 * the bias dac feeds vb through its own rc, so this cap also sets that
