@@ -56,7 +56,9 @@ Ehalf target_drive 0 vref 0 0.5
 Vtarget target_drive target_top 0
 XRcopy target_top 0 0 rsil w=2.0e-6 l=42.15e-6 m=1 b=0
 
-.options method=gear reltol=1e-3
+* trapezoidal integration: with gear, one mismatch sample stopped on a too
+* small time step in a q1 unit's self-heating as cal_en fell
+.options method=trap reltol=1e-3
 .save v(vddl) v(clk) v(xdut.rst_n) v(calib_done) v(code_out5) v(code_out4) v(code_out3)
 + v(code_out2) v(code_out1) v(code_out0) i(vtarget) v(xdut.xanalog.rep_c)
 + v(xdut.xanalog.xcore.replica_collector)} \

@@ -101,7 +101,7 @@ First circuit
    * - 15
      - NF at slow and 85 C read 8.82 dB against 7.5 dB. Q1 sat at a Vce of 0.39 V with its base-collector junction forward-biased by 0.40 V under a 1.40 V cascode base, and the Nx = 4 QC1 gave 52% of the excess noise factor.
      - high
-     - The cascode base comes from a stack of two diode-connected Nx = 8 units over a divider, so it falls with temperature like Q1's Vbe (a base fixed at vcc minus 0.15 V failed the headroom floors at 1.8 V). QC1 and the replica's cascode are Nx = 8, Q2 has three units, the match is centred on 64 GHz, and Rsense is 150 ohm for 3.0 mA at slow and 85 C. The schematic reads 7.20 dB there. The extracted core reads 8.91 dB and misses the limit, because the drawn array puts 50 fF on b1 and 38 fF on q1_collector.
+     - The cascode base comes from a stack of two diode-connected Nx = 8 units over a divider, so it falls with temperature like Q1's Vbe (a base fixed at vcc minus 0.15 V failed the headroom floors at 1.8 V). QC1 and the replica's cascode are Nx = 8, Q2 has three units, the match is centred on 64 GHz, and Rsense is 150 ohm for 3.0 mA at slow and 85 C. The schematic reads 7.20 dB there. The first drawing's extraction read 8.91 dB, because its array put 50 fF on b1 and 38 fF on q1_collector. Redrawn compactly (22 and 15 fF) with match_in's shunt at 110 pH, the extracted core reads 7.63 dB and still misses the limit.
      - row nf (pending); the RF benches print the headroom; the note on the slow noise figure holds the breakdown and the attempts
    * - 16
      - The comparator tripped 9.4 mV above half, because sense took -43 mV of kickback and the decoupled half -6 mV, so the clocked trim settled two codes above the RF benches' DC search.
@@ -131,7 +131,7 @@ First circuit
    * - 21
      - Emitter wiring of a drawn array of twelve units: 60 pH of return took S11 to -9.8 dB and 100 pH took S21 to 9.2 dB, and Magic extracts no inductance.
      - high
-     - The array is folded with each bypass capacitor over its units' ballasts and a Metal5 emitter plane, so the farthest unit's return is 17.7 pH. The estimated wiring inductance (2.5 pH on e1, 4.4 pH on e2, 19.7 pH on b1, 14.3 pH on b2) is added to e_return, match_in and match_mid.
+     - The array is folded with each bypass capacitor over its units' ballasts and a Metal5 emitter plane, so the farthest unit's return is 27.3 pH in the compact drawing. The estimated wiring inductance (2.5 pH on e1, 4.4 pH on e2, 7.2 pH on b1, 14.3 pH on b2) is added to e_return, match_in and match_mid.
      - rows s21, s11 and core_s21 on the extracted core; the note on the wiring inductance
    * - 22
      - One mismatch sample (slow, sample 10) stopped with 'timestep too small' during the ramp at -40 C, so bias_error_mismatch had no figure.

@@ -49,7 +49,7 @@ proc crossings::script {runs} {
     set lines {}
     foreach {bench corner at} $runs {
         set log [file join $folder $bench.$corner.log]
-        set command [list signoff sim $configuration $bench --corner $corner {*}$at]
+        set command [list signoff sim $configuration $bench --corner $corner --samples 0 {*}$at]
         lappend lines "[join $command] > $log 2>&1; echo \$? > $log.status"
     }
     join $lines "\n"

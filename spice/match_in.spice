@@ -7,10 +7,10 @@
 * shunt inductor still holds the transfer to b1 near -27 db at 5 ghz
 XC1 iso b1_match cap_cmim w=18.204u l=18.204u
 
-* shunt inductor, 90 ph
+* shunt inductor, 110 ph
 * set for the lowest noise figure at 64 ghz rather than at band centre,
 * because the noise figure rises across the band
-X1 b1_match vb ind_q15 l=90p
+X1 b1_match vb ind_q15 l=110p
 
 * base wiring of the drawn core, 7.2 ph lumped
 X2 b1_match b1 ind_q15 l=7.2p

@@ -10,7 +10,7 @@ On the settled device list (QC1 and QCR of Nx = 8, three Q2 units, the Vbe-refer
 
 ## Compact first stage
 
-The first stage is now drawn as two rows of six Q1 units on either side of one q1_collector line, with a row of six replica units beyond each Q1 row. The lower half is the upper half turned by 180 degrees, so Q1 and the replica share one centroid, and so do their ballasts. The kit's rules allow a MIM over devices and lower metal, so the twelve bypass capacitors cover the whole array in four rows of three, and only the band that holds the Q1 emitter stacks is kept free of them. In each pair of columns one unit reaches the near capacitor on TopMetal1 and the other reaches the far one on TopMetal2, over the near one. Each Q1 row has its own b1 line, and the two are joined at the array's left edge. QC1 is placed in a notch of the emitter plane at the end of the band, and q1_collector runs straight into the PCell's own Metal2 emitter strip, without the Metal3 strap that the other cascodes keep.
+The first stage is now drawn as two rows of six Q1 units on either side of one q1_collector line, with a row of six replica units beyond each Q1 row. The lower half is the upper half turned by 180 degrees, so Q1 and the replica share one centroid, and so do their ballasts. Q1 and the replica are no longer interleaved within a row. A linear gradient across the array still cancels between them, while a curved one cancels less well than in the interleaved drawing; the kit's mismatch model draws no gradient, so no run shows the difference. The kit's rules allow a MIM over devices and lower metal, so the twelve bypass capacitors cover the whole array in four rows of three, and only the band that holds the Q1 emitter stacks is kept free of them. In each pair of columns one unit reaches the near capacitor on TopMetal1 and the other reaches the far one on TopMetal2, over the near one. Each Q1 row has its own b1 line, and the two are joined at the array's left edge. QC1 is placed in a notch of the emitter plane at the end of the band, and q1_collector runs straight into the PCell's own Metal2 emitter strip, without the Metal3 strap that the other cascodes keep.
 
 | Net | Schematic estimate | First drawing | Compact first stage |
 |---|---|---|---|

@@ -17,9 +17,12 @@ Each figure is the highest NF over 57 to 64 GHz from the noise bench at slow and
 | 3 | The extracted lna_core in place of the schematic and its wire loads, with the drawing's wiring inductance in the lumped networks | 8.96 dB |
 | 4 | As 3, with match_in's shunt inductor at 80, 90 and 100 pH against its 110 pH | 8.91, 8.91 and 8.93 dB |
 | 5 | As 4 (90 pH), with the first stage redrawn compactly (22.3 fF on b1, 14.5 fF on q1_collector) and match_in's base wiring at 7.2 pH from the new drawing | 7.66 dB |
+| 6 | As 5, with match_in's shunt inductor re-centred on the new b1 at 100 and 110 pH | 7.63 and 7.63 dB |
 
 The first drawing lost 1.7 dB against the schematic. Its extraction put 50 fF on b1 and 38 fF on q1_collector, where the schematic estimated 10 and 8 fF, because twelve interleaved units with their 20 um bypasses needed long base and collector lines. Re-tuning the match could not recover it, since the loss was noise of QC1 reaching the output through the capacitance of the node between Q1 and QC1.
 
 Attempt 5 redraws the first stage with both Q1 rows on one collector line and the bypass capacitors over the array (note on the extracted wiring capacitance). Its steps read 7.89 dB with the new drawing and the old 19.7 pH of base wiring, 7.70 dB with the base wiring at 9.8 pH and the Q1 rows closer to the collector line, 7.67 dB with q1_collector joined on QC1's own emitter strip, and 7.66 dB with 1 um base lines and 7.2 pH. The same drawing reads 6.45 dB at tt and 85 C and 5.47 dB at fast and 85 C (noise bench).
 
-Trials on the noise bench's deck at slow and 85 C, edited by hand, show what is left. With the wiring capacitance on q1_collector halved the figure reads 7.51 dB, and with none 7.36 dB, but about 5 fF of that node lies inside the kit's device cells. match_in's shunt inductor at 100 or 110 pH gives 7.63 dB, since the match was centred on the first drawing's 50 fF at b1. An inductor of 13.1 pH between Q1 and QC1 gives 7.59 dB, and together with the 110 pH shunt 7.56 dB. The layout alone does not reach 7.5 dB, and the row stays pending at 7.66 dB.
+Trials on the noise bench's deck at slow and 85 C, edited by hand, show what is left. With the wiring capacitance on q1_collector halved the figure reads 7.51 dB, and with none 7.36 dB, but about 5 fF of that node lies inside the kit's device cells. match_in's shunt inductor at 100 or 110 pH gives 7.63 dB, since the match was centred on the first drawing's 50 fF at b1. An inductor of 13.1 pH between Q1 and QC1 gives 7.59 dB, and together with the 110 pH shunt 7.56 dB. The layout alone does not reach 7.5 dB.
+
+Attempt 6 keeps 110 pH, which reads 7.63 dB at slow and 85 C and 6.40 dB at tt and 85 C, with S11 at most -13.6 dB at slow, -16.2 dB at fast and -14.6 dB at tt, S21 at least 14.45 dB and K at least 3.06 (noise and sparam benches, `signoff sim` at each corner over -40, 27 and 85 C); at 100 pH the same benches gave 7.63 dB and S11 at most -13.5 dB. The row stays pending at 7.63 dB. What remains is QC1's noise through q1_collector: the 13.1 pH of drawn wiring between Q1 and QC1 lies inside the core and is not modelled, and a deliberate inductor there, or a cascode with less capacitance of its own, is the next lever.
