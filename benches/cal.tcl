@@ -19,12 +19,12 @@ proc cal::search_deck {} {
         ".control" [rf::search] ".endc" ".end"] "\n"
 }
 
-proc cal::transient_deck {} {
+proc cal::transient_deck {method} {
     variable root
     set ic1 [join [lmap unit {1 2 3 4 5 6 7 8 9 10 11 12} {
         format "@q.xdut.xanalog.xcore.xq1_%d.qnpn13g2\[ic\]" $unit
     }] " + "]
-    join [list \
+    set deck [join [list \
         "gurwave trim after a 100 ns ramp, rf port terminated" \
         ".include [rf::setting SIGNOFF_HEADER]" \
         ".include [rf::setting SIGNOFF_NETLIST]" \
@@ -56,9 +56,8 @@ Ehalf target_drive 0 vref 0 0.5
 Vtarget target_drive target_top 0
 XRcopy target_top 0 0 rsil w=2.0e-6 l=42.15e-6 m=1 b=0
 
-* trapezoidal integration: with gear, one mismatch sample stopped on a too
-* small time step in a q1 unit's self-heating as cal_en fell
-.options method=trap reltol=1e-3
+* damped trapezoidal integration, and gear only where it stops
+.options method=@method@ reltol=1e-3
 .save v(vddl) v(clk) v(xdut.rst_n) v(calib_done) v(code_out5) v(code_out4) v(code_out3)
 + v(code_out2) v(code_out1) v(code_out0) i(vtarget) v(xdut.xanalog.rep_c)
 + v(xdut.xanalog.xcore.replica_collector)} \
@@ -70,7 +69,8 @@ XRcopy target_top 0 0 rsil w=2.0e-6 l=42.15e-6 m=1 b=0
         "let rep_c = v(xdut.xanalog.rep_c)" \
         "let replica_vce = v(xdut.xanalog.rep_c) - v(xdut.xanalog.xcore.replica_collector)" \
         "wrdata cal.dat v(vddl) v(clk) rst_n v(calib_done) ic1 i_target v(code_out5) v(code_out4) v(code_out3) v(code_out2) v(code_out1) v(code_out0) rep_c replica_vce" \
-        ".endc" ".end"] "\n"
+        ".endc" ".end"] "\n"]
+    string map [list @method@ $method] $deck
 }
 
 proc cal::main {} {
@@ -84,7 +84,22 @@ proc cal::main {} {
     set link [file join $post::folder sar_trim_cosim.vvp]
     file delete $link
     file link -symbolic $link [file join $root build logic sar_trim_cosim.vvp]
-    rf::simulate transient [transient_deck]
+    # each method has stopped a q1 unit's self-heating on a too small time step
+    # in runs where the other finished, so a stop under the first is run again
+    # under gear, and both stopping fails the bench
+    set retries 0
+    if {[catch {rf::simulate transient [transient_deck "trap xmu=0.4"]} message]} {
+        set channel [open [file join $post::folder transient.stderr.log] r]
+        set notes [read $channel]
+        close $channel
+        if {![regexp -nocase {timestep too small} $notes]} {
+            error $message
+        }
+        puts stderr "transient stopped on a too small time step under damped trapezoidal integration, run again under gear"
+        rf::simulate transient_gear [transient_deck gear]
+        set retries 1
+    }
+    measure::report transient_retries $retries
     set code [post::cal]
     measure::report code_distance_lsb [expr {abs($code - $searched)}]
 }

@@ -244,3 +244,8 @@ The project's own runs
      - medium
      - With the shunt of finding I the chain's operating point at zero rails no longer stalls, which took a chain run at tt from about 500 s to about 300 s, and the cal runs' searches no longer fail. A looser truncation-error factor beside the logic's cosimulation device was tried and dropped, because it lost a bit of the trim at tt and 85 C and stopped two mismatch samples.
      - the CI run's time, reported in the README
+   * - K
+     - On the compact drawing the cal transient stopped on a too small time step in a Q1 unit's self-heating under gear (tt, sample 10, at 2.09 us) and under trapezoidal integration (fast at 85 C and three fast samples, near 160 ns), so bias_error and bias_error_mismatch had no figure there.
+     - high
+     - The transient runs damped trapezoidal integration (xmu of 0.4), and only a run that stops on a too small time step is run again under gear, which the bench prints as transient_retries. Both stopping fails the bench.
+     - rows bias_error and bias_error_mismatch, 60 samples
