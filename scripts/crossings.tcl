@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/crossings.tcl RECORD [BENCH ...]
+# usage: tclsh scripts/crossings.tcl RECORD [--record-only] [BENCH ...]
 #
 # Runs each block's shortest bench at the crossing corners of
 # crossings/gurwave_crossings.toml, and the supply crossing at the lock's
@@ -32,12 +32,17 @@ proc crossings::verdict {bench corner output failed} {
             lappend rows [string range $line 4 end]
         }
     }
+    # signoff sim exits 1 on a missed row as well as on a run that failed
+    set unmet [lsearch -all -inline -not -regexp $rows {, met[ :]}]
     set verdict met
-    if {$failed || ![llength $figures]} {
+    if {![llength $figures] || [llength [lsearch -all -inline -glob $rows "*not measured*"]]} {
         set verdict "did not run"
         lappend rows [lindex [split [string trim $output] "\n"] end]
-    } elseif {[llength [lsearch -all -inline -not -glob $rows "*, met *"]]} {
+    } elseif {[llength $unmet]} {
         set verdict missed
+    } elseif {$failed} {
+        set verdict "did not run"
+        lappend rows [lindex [split [string trim $output] "\n"] end]
     }
     list $verdict [join $figures "; "] [join $rows "; "]
 }
@@ -78,13 +83,15 @@ proc crossings::main {record selected} {
     variable benches
     variable supply_corners
     variable folder
+    set record_only [expr {[lindex $selected 0] eq "--record-only"}]
+    if {$record_only} {
+        set selected [lrange $selected 1 end]
+    }
     if {[llength $selected]} {
         set benches $selected
     }
-    file delete -force $folder
-    file mkdir $folder
     set plan {}
-    set pipes {}
+    set scripts {}
     foreach bench $benches {
         set runs {}
         foreach {corner temperature} $corners {
@@ -97,11 +104,18 @@ proc crossings::main {record selected} {
                 lappend plan $bench $corner
             }
         }
-        lappend pipes [open [list | sh -c [script $runs] 2>@1] r]
+        lappend scripts [script $runs]
     }
-    foreach pipe $pipes {
-        read $pipe
-        catch {close $pipe}
+
+    # --record-only rewrites the record from the logs of the last run
+    if {!$record_only} {
+        file delete -force $folder
+        file mkdir $folder
+        set pipes [lmap text $scripts {open [list | sh -c $text 2>@1] r}]
+        foreach pipe $pipes {
+            read $pipe
+            catch {close $pipe}
+        }
     }
     set lines {}
     set misses 0
@@ -116,6 +130,10 @@ proc crossings::main {record selected} {
     set channel [open $record w]
     puts $channel "# Crossing runs\n"
     puts $channel "Written by `make crossings` (tclsh scripts/crossings.tcl), a generated file. Each block's shortest bench is run once at the crossings of process, supply and temperature that the three sign-off corners leave out, with lna_core extracted from its drawing and the other blocks from their schematics. The supply crossing (bench supply) decides the trim at 1.75 V and 0.95 V, each reset threshold less its 50 mV tolerance, then runs the same code at 2.1 V and 1.26 V, at the lock's three corners and at the crossings. The corners are defined in crossings/gurwave_crossings.toml. A row that is missed or a bench that did not run is listed as such.\n"
+    set ended [lindex [lsort -integer [lmap log [glob -nocomplain [file join $folder *.log]] {file mtime $log}]] end]
+    if {$ended ne ""} {
+        puts $channel "The last of these runs ended at [clock format $ended -format {%Y-%m-%d %H:%M} -gmt 1] UTC.\n"
+    }
     puts $channel "| Corner | Devices | Passives | Temperature | Rails |"
     puts $channel "|---|---|---|---|---|"
     puts $channel "| slow_cold | ss, HBT wcs | wcs | -40 C | 1.9 V, 1.14 V |"
@@ -133,7 +151,7 @@ proc crossings::main {record selected} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 1} {
-        puts stderr "usage: tclsh scripts/crossings.tcl RECORD \[BENCH ...\]"
+        puts stderr "usage: tclsh scripts/crossings.tcl RECORD \[--record-only\] \[BENCH ...\]"
         exit 2
     }
     exit [expr {[crossings::main [lindex $argv 0] [lrange $argv 1 end]] > 0}]

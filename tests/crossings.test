@@ -19,6 +19,14 @@ test verdict-missed {a row that is not met gives missed} -body {
     lindex [crossings::verdict noise slow_cold [case noise_missed.txt] 0] 0
 } -result missed
 
+test verdict-passive-met {a row without a netlist source, printed as met:, is met} -body {
+    lindex [crossings::verdict coupler slow_cold [case coupler_met.txt] 0] 0
+} -result met
+
+test verdict-missed-exit {a missed row makes signoff sim exit 1, and stays a miss} -body {
+    lindex [crossings::verdict supply slow_devices_fast_passives [case supply_missed.txt] 1] 0
+} -result missed
+
 test verdict-crash {a run that exits non-zero did not run, and says why} -body {
     lassign [crossings::verdict cal slow_cold [case cal_crashed.txt] 1] verdict figures rows
     list $verdict $figures [string match "*exited with 1*" $rows]

@@ -1,6 +1,6 @@
 # First-stage current moves with the supply after a trim at the lowest rails
 
-**Seen.** The supply crossing (bench supply of crossings/gurwave_crossings.toml, `make crossings`) decides the trim with the rails at 1.75 V and 0.95 V and then runs the same code at 2.1 V and 1.26 V. Ic1 rose by 0.75 to 0.95% at tt, slow and fast over -40, 27 and 85 C, and by 1.30% at slow devices with fast passives and -40 C, against the 1% that the plan allows and the 0.5% that the trim's error budget holds for this term (first drawing of lna_core; the record in doc/crossings.md is from the drawing now in use).
+**Seen.** The supply crossing (bench supply of crossings/gurwave_crossings.toml, `make crossings`) decides the trim with the rails at 1.75 V and 0.95 V and then runs the same code at 2.1 V and 1.26 V. Ic1 rose by 0.75 to 0.95% at tt, slow and fast over -40, 27 and 85 C, and by 1.30% at slow devices with fast passives and -40 C, against the 1% that the plan allows and the 0.5% that the trim's error budget holds for this term. These were first seen on the first drawing of lna_core, and the compact drawing gave the same figures to within 0.01% (make crossings, in the crossing record).
 
 **Cause.** A run of the same deck at fast and -40 C with the intermediate nodes printed split the 0.95% into three parts:
 
@@ -12,4 +12,4 @@
 
 **Trial.** The DAC's current sources and reference at L = 3 um (W doubled, same W/L) took the same case from 0.95% to 0.82%; the DAC output part fell to about 0.2%. The other two parts are untouched by it, so that change alone cannot bring the slow-devices crossing under 1%. It was not kept, because it doubles the gate area on pbias, which sets the reference loop's phase margin, and that loop was not rerun.
 
-**Open.** The row stands in signoff/pending with its best figure, 1.30%. What would close it is a master that sees Q1's Vce (a cascode on the master, biased from cascode_bias) together with a cascoded or regulated reference leg in the DAC. In the mismatch run the worst sample is 4.29% low at fast, and this term raises Ic1, so the worst sample moves towards its target; the highest sample (2.61% high at fast) plus 1.30% stays at about 3.9%, inside the 5% limit.
+**Open.** The row stands in signoff/pending with its best figure, 1.30%. What would close it is a master that sees Q1's Vce (a cascode on the master, biased from cascode_bias) together with a cascoded or regulated reference leg in the DAC. In the mismatch run on the compact drawing the worst sample is 4.79% low at fast (sample 14). This term raises Ic1, so that sample moves towards its target, and the highest sample at fast (1.92% high, sample 7) plus 1.30% stays at about 3.2%, inside the 5% limit. The signed figures of tt and slow were not kept from their runs, only the largest magnitude (4.09% and 4.27%), so the same argument is not shown there.
