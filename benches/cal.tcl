@@ -60,7 +60,7 @@ XRcopy target_top 0 0 rsil w=2.0e-6 l=42.15e-6 m=1 b=0
 .options method=@method@ reltol=1e-3
 .save v(vddl) v(clk) v(xdut.rst_n) v(calib_done) v(code_out5) v(code_out4) v(code_out3)
 + v(code_out2) v(code_out1) v(code_out0) i(vtarget) v(xdut.xanalog.rep_c)
-+ v(xdut.xanalog.xcore.replica_collector)} \
++ v(xdut.xanalog.xcore.replica_collector) i(vcc) i(vref)} \
         ".save [string map {" + " " "} $ic1]" \
         ".control" "set wr_singlescale" "set wr_vecnames" "tran 0.1n 3u 0 1n" \
         "let ic1 = $ic1" \
@@ -69,6 +69,8 @@ XRcopy target_top 0 0 rsil w=2.0e-6 l=42.15e-6 m=1 b=0
         "let rep_c = v(xdut.xanalog.rep_c)" \
         "let replica_vce = v(xdut.xanalog.rep_c) - v(xdut.xanalog.xcore.replica_collector)" \
         "wrdata cal.dat v(vddl) v(clk) rst_n v(calib_done) ic1 i_target v(code_out5) v(code_out4) v(code_out3) v(code_out2) v(code_out1) v(code_out0) rep_c replica_vce" \
+        "let vcc_current = -i(vcc)" "let vref_current = -i(vref)" \
+        "wrdata supply.dat rst_n v(calib_done) vcc_current vref_current" \
         ".endc" ".end"] "\n"]
     string map [list @method@ $method] $deck
 }
@@ -102,6 +104,27 @@ proc cal::main {} {
     measure::report transient_retries $retries
     set code [post::cal]
     measure::report code_distance_lsb [expr {abs($code - $searched)}]
+    supply_figures
+}
+
+# the analog rail's peak during the search and the steady load on vref, both
+# for the datasheet
+proc cal::supply_figures {} {
+    set data [post::table supply.dat]
+    set times [measure::column $data time]
+    set level [expr {0.5 * [lindex [measure::column [post::table cal.dat] v(vddl)] end]}]
+    set reset [measure::crossing $times [measure::column $data rst_n] $level rise]
+    set done [measure::crossing $times [measure::column $data v(calib_done)] $level rise $reset]
+    set search {}
+    foreach time $times current [measure::column $data vcc_current] {
+        if {$time >= $reset && $time <= $done} {
+            lappend search $current
+        }
+    }
+    measure::report search_vcc_peak_ma [expr {1e3 * [measure::worst max $search]}]
+    set end [lindex $times end]
+    measure::report vcc_ma [expr {1e3 * [measure::mean $times [measure::column $data vcc_current] [expr {$end - 100e-9}] $end]}]
+    measure::report vref_load_ma [expr {1e3 * [measure::mean $times [measure::column $data vref_current] [expr {$end - 100e-9}] $end]}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
