@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_trim_cosim.vvp
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
-.PHONY: all netlists logic layout layout-png test main signoff crossings clean
+.PHONY: all netlists logic layout layout-png test main signoff crossings flow clean
 
 all: netlists logic layout
 
@@ -49,6 +49,10 @@ main: all
 
 signoff: all
 	signoff run signoff/gurwave.toml
+
+# the trim logic through the stock openroad flow, into build/flow
+flow:
+	tclsh benches/flow.tcl
 
 # outside ci, recorded with its failures
 crossings: all
