@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_trim_cosim.vvp
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
-.PHONY: all netlists logic layout layout-png test main signoff crossings flow clean
+.PHONY: all netlists logic layout layout-png test main signoff crossings flow datasheet clean
 
 all: netlists logic layout
 
@@ -49,6 +49,14 @@ main: all
 
 signoff: all
 	signoff run signoff/gurwave.toml
+
+# the datasheet's tables and plots from the last whole run of signoff/gurwave.toml
+DOC ?= doc
+RUN ?= the last whole run
+datasheet:
+	@mkdir -p $(DOC)/plots
+	tclsh scripts/plots.tcl build/signoff/gurwave/spec $(DOC)/plots
+	tclsh scripts/datasheet.tcl signoff/gurwave.toml build/signoff/gurwave/spec "$(RUN)" $(DOC)
 
 # the trim logic through the stock openroad flow, into build/flow
 flow:

@@ -249,3 +249,8 @@ The project's own runs
      - high
      - The transient runs damped trapezoidal integration (xmu of 0.4), and only a run that stops on a too small time step is run again under gear, which the bench prints as transient_retries. Both stopping fails the bench.
      - rows bias_error and bias_error_mismatch, 60 samples
+   * - L
+     - rst_n comes from the analog reset and is released with no synchroniser, so its release can fall close to a clock edge.
+     - low
+     - None needed. In the first cycle after release every register's next value equals its reset value except the wait counter's lowest bit, so a late release in some registers only shortens the 8-cycle wait by one cycle. The flow times rst_n against a half-period bound, without a removal check.
+     - logic bench (resets at 13 points of the search), flow bench
