@@ -247,8 +247,8 @@ The project's own runs
    * - K
      - On the compact drawing the cal transient stopped on a too small time step in a Q1 unit's self-heating under gear (tt, sample 10, at 2.09 us) and under trapezoidal integration (fast at 85 C and three fast samples, near 160 ns), so bias_error and bias_error_mismatch had no figure there.
      - high
-     - The transient runs damped trapezoidal integration (xmu of 0.4), and only a run that stops on a too small time step is run again under gear, which the bench prints as transient_retries. Both stopping fails the bench.
-     - rows bias_error and bias_error_mismatch, 60 samples
+     - The cal transient runs damped trapezoidal integration (xmu of 0.4), and only a run that stops on a too small time step is run again under gear, which the bench prints as transient_retries. Both stopping fails the bench. The chain deck, which gear stopped at slow and -40 C, runs undamped trapezoidal integration, because the damped method read its 60.5 GHz tone up to 0.6 dB low.
+     - rows bias_error, bias_error_mismatch (60 samples), main and main_tt
    * - L
      - rst_n comes from the analog reset and is released with no synchroniser, so its release can fall close to a clock edge.
      - low

@@ -104,7 +104,7 @@ proc plots::main {spec output} {
     set cal [file join $work cal_$cal_run.dat]
     write $cal [cal_table [data_file $spec cal $cal_run cal.dat]]
 
-    set common [list "set terminal pngcairo size $size font ',10'" "set grid" "set key bottom right"]
+    set common [list "set terminal pngcairo size $size font ',10' noenhanced" "set grid" "set key bottom right"]
     gnuplot [join [list {*}$common \
         "set output '[file join $output s21.png]'" \
         "set xlabel 'frequency (GHz)'" "set ylabel 'S21 (dB)'" "set xrange \[40:80\]" \

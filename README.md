@@ -14,13 +14,17 @@ vcc, vddl, vref ─[por]─ rst_n ───────────────�
 
 ## Results
 
-The first stage, the trim path, the reset and the drawn core have all changed since the last whole run, so that run's table no longer describes the design and has been removed. Every bench now runs on the extracted lna_core. Figures from single-bench runs on the present design are given, with the run that made each, in doc/design_review.rst and doc/notes. The one row known to miss is the noise figure at 85 C, 8.91 dB at slow and 7.56 dB at tt against 7.5 dB on the extracted core (noise bench in the CI run of this change), which stands in signoff/pending with its attempts.
+@RESULTS@
+
+The trim's error budget allows 5% for Ic1 against its target. The mismatch run's worst sample at each corner, which holds quantisation, the comparator, self-heating and the mismatch of the replica against Q1, is 4.09% at tt (sample 10), 4.27% at slow (sample 14) and 4.79% at fast (sample 14), 60 of 60 samples to a figure (signoff sim of the cal bench with 20 samples at each corner on the compact drawing, the same figures as the whole run above). The supply term, a trim decided at 1.75 V and 0.95 V and then run at 2.1 V, adds 0.65 to 0.95% at every corner and crossing and 1.30% at slow devices with fast passives and -40 C (the [crossing record](doc/crossings.md), written by `make crossings`), against 0.5% in the budget. It raises Ic1, so it moves the worst samples, which sit below their targets, towards them. It stands in signoff/pending with the noise figure at slow and 85 C.
+
+The [datasheet](doc/datasheet.rst) gives every figure with its source, the operating conditions, the search's peak current, the load on vref and the logic's power. The notes in doc/notes record each design failure met, with its cause and fix, and the [design review](doc/design_review.rst) the review's findings.
 
 The inductors and the coupler's lines are one lumped model: the metal's DC resistance in series with a skin-effect branch, sized so that Q is 15 at 60.5 GHz. It has no temperature coefficient.
 
 ## Running it
 
-The project needs the `signoff` command of this machine, which runs every bench at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. It also needs ngspice 45 with its d_cosim and Icarus libraries, xschem, Icarus Verilog, Magic (which draws lna_core), KLayout (the kit's PCells for the larger npn13G2 devices, its DRC deck and the layout plot), netgen, tclsh with tcltest, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` command of this machine, which runs every bench at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. It also needs ngspice 45 with its d_cosim and Icarus libraries, xschem, Icarus Verilog, Magic (which draws lna_core), KLayout (the kit's PCells for the larger npn13G2 devices, its DRC deck and the layout plot), netgen, OpenVAF (the behavioural model), OpenROAD and Yosys with OpenROAD-flow-scripts in $FLOW_HOME (the trim logic's flow), gnuplot (the datasheet's plots), tclsh with tcltest, and the IHP SG13G2 PDK under $PDK_ROOT.
 
 | Command | What it does |
 |---|---|
@@ -29,8 +33,11 @@ The project needs the `signoff` command of this machine, which runs every bench 
 | `make signoff` | Builds everything and runs `signoff run signoff/gurwave.toml` |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of crossings/gurwave_crossings.toml and records the result, failures too, in doc/crossings.md (outside CI) |
 | `make layout-png` | Plots the drawn lna_core into doc/lna_core_layout.png with KLayout |
+| `make flow` | Runs the trim logic through the stock OpenROAD flow into build/flow and prints its slack, route violations and logic power (about a minute on one core) |
+| `make datasheet` | Writes the datasheet's tables (doc/datasheet_figures.rst, doc/datasheet_supply.rst), the README's results table (doc/results.md) and the plots in doc/plots from the last whole run of signoff/gurwave.toml; `RUN="..."` names that run |
+| `make model-sweep` | Records the fitted model's gain, NF and match from 50 to 70 GHz at every corner and temperature in doc/model_sweep.md (outside CI) |
 
-.ci/run installs the Debian packages that it uses, builds from source, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
+.ci/run installs the Debian packages that it uses, builds from source, runs `make test`, prints signoff/pending, runs `signoff run` on every configuration in signoff/, and then writes the datasheet's tables and plots into build/doc from that run. @CITIME@
 
 ## Repository
 
@@ -41,7 +48,9 @@ The project needs the `signoff` command of this machine, which runs every bench 
 | crossings | the configuration of the crossing corners, which includes the sign-off configuration |
 | spice | hand-written passive models (ind_q15, coupler, match_in, match_mid, match_out, e_return), the d_cosim wrapper and the two levels above the cells, gurwave_analog and gurwave |
 | rtl | the trim logic sar_trim and its d_cosim wrapper |
-| benches | the sign-off benches: sparam, noise and esd (a Tcl command bench with the DC search), cal (a Tcl command bench, the DC search and then the clocked trim), chain, por, trip, refloop, coupler, and core for lna_core's own configuration |
-| scripts | the figure computations, the crossing runs and the results table, in Tcl |
-| tests | tcltest cases of the figure computations on circuits and waveforms of known answer, and the planted faults |
-| doc | the design review and the notes on design failures |
+| flow | the OpenROAD flow's configuration, SDC, track and routing settings, and the timing session of the routed trim logic |
+| model | the Verilog-A model of gain, noise and match |
+| benches | the sign-off benches: sparam, noise and esd (a Tcl command bench with the DC search), cal (a Tcl command bench, the DC search and then the clocked trim), chain, por, trip, refloop, coupler, model (the fitted Verilog-A model against the transistors), logic (the self-checking testbench of sar_trim around a model of the DAC, replica and comparator, and its reset test, both in Icarus), flow (the trim logic through OpenROAD), supply (the supply crossing), and core for lna_core's own configuration |
+| scripts | the figure computations, the model's fit, the flow's report readers, the crossing runs, the datasheet's tables and plots, in Tcl |
+| tests | tcltest cases of the figure computations, the fit, the report readers and the datasheet's tables, on inputs of known answer; and the planted faults (coupler ports swapped, an inductor slip in match_mid, a replica emitter off its ballast in the drawing, a trim bit decided on the wrong comparator polarity) |
+| doc | the datasheet, the design review, the crossing and model records, and the notes on design failures |
