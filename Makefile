@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_trim_cosim.vvp
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
-.PHONY: all netlists logic layout layout-png test main signoff crossings flow datasheet clean
+.PHONY: all netlists logic layout layout-png test main signoff crossings flow datasheet model model-sweep model-codes clean
 
-all: netlists logic layout
+all: netlists logic layout model
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,12 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/npn13G2.py
 
 layout-png: build/layout/lna_core.gds
 	klayout -zz -r layout/lna_core_png.py -rd gds=$< -rd png=doc/lna_core_layout.png -rd lyp=$(LYP) -rd width=900 -rd height=640
+
+model: build/model/gurwave_amp.osdi
+
+build/model/gurwave_amp.osdi: model/gurwave_amp.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 $(LOGIC): $(RTL)
 	@mkdir -p $(@D)
