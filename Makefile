@@ -72,5 +72,8 @@ flow:
 crossings: all
 	tclsh scripts/crossings.tcl doc/crossings.md
 
+model-sweep: all
+	tclsh scripts/model_sweep.tcl doc/model_sweep.md
+
 clean:
 	rm -rf build

@@ -4,19 +4,23 @@
 module gurwave_amp(pad, out);
     inout pad, out;
     electrical pad, out;
-    electrical entry, base, interstage, collector;
+    electrical entry, series, base, interstage, collector;
+    branch (entry, series) input_series;
     branch (base) input_shunt;
     branch (interstage) interstage_shunt;
     branch (collector) output_shunt;
 
-    // input network: series capacitance into a parallel tank at the base
-    parameter real input_series_capacitance = 95e-15 from (0:inf);
-    parameter real input_conductance = 13e-3 from [0:inf);
-    parameter real input_capacitance = 38e-15 from [0:inf);
-    parameter real input_inductance = 130e-12 from (0:inf);
+    // input network: series resistance, inductance and capacitance into a
+    // parallel tank at the base
+    parameter real input_series_resistance = 40 from [0:inf);
+    parameter real input_series_inductance = 45e-12 from [0:inf);
+    parameter real input_series_capacitance = 110e-15 from (0:inf);
+    parameter real input_conductance = 35e-3 from [0:inf);
+    parameter real input_capacitance = 360e-15 from [0:inf);
+    parameter real input_inductance = 17e-12 from (0:inf);
 
-    // gain at the interstage resonance and the resonance's shape
-    parameter real transconductance = 0.5 from [0:inf);
+    // current gain at the interstage resonance and the resonance's shape
+    parameter real current_gain = 20 from [0:inf);
     parameter real interstage_frequency = 57e9 from (0:inf);
     parameter real interstage_quality = 6 from (0:inf);
 
@@ -46,19 +50,21 @@ module gurwave_amp(pad, out);
             / (noise_frequency * noise_frequency), -2, "rising");
 
         // input network
-        I(entry, base) <+ ddt(input_series_capacitance * V(entry, base));
+        V(input_series) <+ input_series_resistance * I(input_series) + input_series_inductance * ddt(I(input_series));
+        I(series, base) <+ ddt(input_series_capacitance * V(series, base));
         I(base) <+ input_conductance * V(base) + ddt(input_capacitance * V(base));
         V(input_shunt) <+ input_inductance * ddt(I(input_shunt));
 
         // interstage resonator
-        // it is driven from the base through 1 S into a tank of 1 ohm at its
-        // peak, so the resonator has unit gain there and transconductance is
-        // the whole gain's
-        I(interstage) <+ V(interstage) - V(base) + ddt(interstage_capacitance * V(interstage));
+        // it is driven by the input current into a tank of 1 ohm at its peak,
+        // so there its voltage in volts is the input current in amperes. the
+        // gain follows the input current rather than the base voltage so
+        // that the input tank shapes only the match
+        I(interstage) <+ V(interstage) - I(input_series) + ddt(interstage_capacitance * V(interstage));
         V(interstage_shunt) <+ interstage_inductance * ddt(I(interstage_shunt));
 
         // output stage and network
-        I(collector) <+ transconductance * V(interstage);
+        I(collector) <+ current_gain * V(interstage);
         I(collector) <+ output_conductance * V(collector) + ddt(output_capacitance * V(collector));
         V(output_shunt) <+ output_inductance * ddt(I(output_shunt));
         I(collector, out) <+ ddt(output_series_capacitance * V(collector, out));

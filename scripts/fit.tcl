@@ -41,15 +41,15 @@ proc fit::tank_admittance {omega conductance capacitance inductance} {
     list $conductance [expr {$omega * $capacitance - 1.0 / ($omega * $inductance)}]
 }
 
-proc fit::series_impedance {omega capacitance} {
-    list 0.0 [expr {-1.0 / ($omega * $capacitance)}]
+proc fit::series_impedance {omega resistance inductance capacitance} {
+    list $resistance [expr {$omega * $inductance - 1.0 / ($omega * $capacitance)}]
 }
 
-# port impedance of a series capacitance into a tank: {series_capacitance
+# port impedance of a series resistance, inductance and capacitance into a
+# tank, as the list {series_resistance series_inductance series_capacitance
 # conductance capacitance inductance}
 proc fit::network_impedance {omega network} {
-    lassign $network series conductance capacitance inductance
-    add [series_impedance $omega $series] [inverse [tank_admittance $omega $conductance $capacitance $inductance]]
+    add [series_impedance $omega {*}[lrange $network 0 2]] [inverse [tank_admittance $omega {*}[lrange $network 3 5]]]
 }
 
 proc fit::reflection {impedance} {
@@ -65,25 +65,22 @@ proc fit::impedance {reflection} {
     list [expr {$reference * [lindex $ratio 0]}] [expr {$reference * [lindex $ratio 1]}]
 }
 
-# s21 of the model between 50 ohm ports; gain is {transconductance
-# frequency quality}
+# s21 of the model between 50 ohm ports, from a source of 1 V behind 50 ohm;
+# gain is {current_gain frequency quality}
 proc fit::transfer {omega input gain output} {
     variable reference
     variable pi
-    lassign $gain transconductance frequency quality
+    lassign $gain current_gain frequency quality
     set load [list $reference 0.0]
 
-    set input_series [series_impedance $omega [lindex $input 0]]
-    set input_tank [inverse [tank_admittance $omega {*}[lrange $input 1 3]]]
-    set base [divide $input_tank [add $load [add $input_series $input_tank]]]
-
+    set current [inverse [add $load [network_impedance $omega $input]]]
     set resonance [expr {2.0 * $pi * $frequency}]
     set detuning [expr {$quality * ($omega / $resonance - $resonance / $omega)}]
-    set interstage [divide $base [list 1.0 $detuning]]
+    set interstage [divide $current [list 1.0 $detuning]]
 
-    set output_series [series_impedance $omega [lindex $output 0]]
-    set node [add [tank_admittance $omega {*}[lrange $output 1 3]] [inverse [add $output_series $load]]]
-    set collector [divide [list [expr {-$transconductance * [lindex $interstage 0]}] [expr {-$transconductance * [lindex $interstage 1]}]] $node]
+    set output_series [series_impedance $omega {*}[lrange $output 0 2]]
+    set node [add [tank_admittance $omega {*}[lrange $output 3 5]] [inverse [add $output_series $load]]]
+    set collector [divide [list [expr {-$current_gain * [lindex $interstage 0]}] [expr {-$current_gain * [lindex $interstage 1]}]] $node]
     set out [divide [measure::cmul $collector $load] [add $output_series $load]]
     list [expr {2.0 * [lindex $out 0]}] [expr {2.0 * [lindex $out 1]}]
 }
@@ -240,10 +237,14 @@ proc fit::logarithms {values} {
 }
 
 # residuals of a network against measured reflections, relative to each
-# reflection's magnitude, so that the fit holds s11 and s22 in db
+# reflection's magnitude, so that the fit holds s11 and s22 in db; with four
+# parameters the series resistance and inductance are zero
 proc fit::network_residual {omegas reflections logarithms} {
     variable reflection_floor
     set network [exponentials $logarithms]
+    if {[llength $network] == 4} {
+        set network [list 0.0 0.0 {*}$network]
+    }
     set result {}
     foreach omega $omegas measured $reflections {
         set difference [measure::csub [reflection [network_impedance $omega $network]] $measured]
@@ -253,44 +254,85 @@ proc fit::network_residual {omegas reflections logarithms} {
     return $result
 }
 
-# series capacitance, tank conductance, capacitance and inductance from the
-# reflection at one port; a grid over the series capacitance, each with the
-# tank by linear least squares, gives the start
-proc fit::network {frequencies reflections} {
+# the tank that fits what is left of an impedance once the series branch is
+# taken off: the mean conductance, and the capacitance and inductance of the
+# susceptance by linear least squares, each kept positive
+proc fit::tank_start {omegas impedances series} {
+    set conductances {}
+    set normal {{0.0 0.0} {0.0 0.0}}
+    set rhs {0.0 0.0}
+    foreach omega $omegas impedance $impedances {
+        set tank [inverse [measure::csub $impedance [series_impedance $omega {*}$series]]]
+        lappend conductances [lindex $tank 0]
+        set basis [list $omega [expr {-1.0 / $omega}]]
+        for {set row 0} {$row < 2} {incr row} {
+            lset rhs $row [expr {[lindex $rhs $row] + [lindex $basis $row] * [lindex $tank 1]}]
+            for {set column 0} {$column < 2} {incr column} {
+                lset normal $row $column [expr {[lindex $normal $row $column] + [lindex $basis $row] * [lindex $basis $column]}]
+            }
+        }
+    }
+    lassign [solve $normal $rhs] capacitance reciprocal
+    list [expr {max(1e-5, [tcl::mathop::+ {*}$conductances] / [llength $conductances])}] \
+        [expr {max(1e-18, $capacitance)}] [expr {1.0 / max(1e6, $reciprocal)}]
+}
+
+# the network of one port from its reflection: a grid over the series
+# branch, each with its tank from tank_start, gives the starts, and the
+# three best are fitted in full. without resonant the series branch is the
+# capacitance alone
+proc fit::network {frequencies reflections resonant} {
     variable pi
     set omegas [lmap frequency $frequencies {expr {2.0 * $pi * $frequency}}]
     set impedances [lmap reflection $reflections {impedance $reflection}]
+    set residual [list fit::network_residual $omegas $reflections]
+    if {$resonant} {
+        set resistances {0.0 10.0 25.0 40.0 55.0}
+        set inductances {0.0 20e-12 50e-12 100e-12 200e-12}
+    } else {
+        set resistances {0.0}
+        set inductances {0.0}
+    }
 
-    set best_cost Inf
-    for {set step 0} {$step <= 40} {incr step} {
-        set series [expr {10e-15 * 10.0 ** ($step / 20.0)}]
-        set conductances {}
-        set normal {{0.0 0.0} {0.0 0.0}}
-        set rhs {0.0 0.0}
-        foreach omega $omegas impedance $impedances {
-            set tank [inverse [measure::csub $impedance [series_impedance $omega $series]]]
-            lappend conductances [lindex $tank 0]
-            set basis [list $omega [expr {-1.0 / $omega}]]
-            for {set row 0} {$row < 2} {incr row} {
-                lset rhs $row [expr {[lindex $rhs $row] + [lindex $basis $row] * [lindex $tank 1]}]
-                for {set column 0} {$column < 2} {incr column} {
-                    lset normal $row $column [expr {[lindex $normal $row $column] + [lindex $basis $row] * [lindex $basis $column]}]
+    set starts {}
+    foreach resistance $resistances {
+        foreach inductance $inductances {
+            for {set step 0} {$step <= 40} {incr step} {
+                set capacitance [expr {10e-15 * 10.0 ** ($step / 20.0)}]
+                set series [list $resistance $inductance $capacitance]
+                if {[catch {tank_start $omegas $impedances $series} tank]} {
+                    continue
+                }
+                if {$resonant} {
+                    set start [logarithms [list [expr {max(1e-6, $resistance)}] [expr {max(1e-18, $inductance)}] $capacitance {*}$tank]]
+                } else {
+                    set start [logarithms [list $capacitance {*}$tank]]
+                }
+                lassign [cost $residual $start] start_cost
+                if {$start_cost < Inf} {
+                    lappend starts [list $start_cost $start]
                 }
             }
         }
-        lassign [solve $normal $rhs] capacitance reciprocal
-        set conductance [expr {max(1e-5, [tcl::mathop::+ {*}$conductances] / [llength $conductances])}]
-        set start [logarithms [list $series $conductance [expr {max(1e-18, $capacitance)}] [expr {1.0 / max(1e6, $reciprocal)}]]]
-        lassign [cost [list fit::network_residual $omegas $reflections] $start] trial_cost
-        if {$trial_cost < $best_cost} {
-            set best_cost $trial_cost
-            set best $start
-        }
     }
-    if {$best_cost == Inf} {
+    if {![llength $starts]} {
         error "no network start fits the reflections"
     }
-    exponentials [least_squares [list fit::network_residual $omegas $reflections] $best]
+
+    set best_cost Inf
+    foreach start [lrange [lsort -real -index 0 $starts] 0 2] {
+        set trial [least_squares $residual [lindex $start 1]]
+        lassign [cost $residual $trial] trial_cost
+        if {$trial_cost < $best_cost} {
+            set best_cost $trial_cost
+            set best $trial
+        }
+    }
+    set network [exponentials $best]
+    if {!$resonant} {
+        set network [list 0.0 0.0 {*}$network]
+    }
+    return $network
 }
 
 proc fit::gain_residual {omegas measured_db input output logarithms} {
@@ -300,9 +342,9 @@ proc fit::gain_residual {omegas measured_db input output logarithms} {
     }
 }
 
-# transconductance, interstage frequency and quality from s21's magnitude,
-# with the input and output networks already fitted; a grid over frequency
-# and quality, each with the transconductance that centres the error, gives
+# current gain, interstage frequency and quality from s21's magnitude, with
+# the input and output networks already fitted; a grid over frequency and
+# quality, each with the current gain that centres the error, gives
 # the start, and a gain with no resonance in or near the band still fits
 # with the resonance far away or broad
 proc fit::gain {frequencies transfers input output} {
@@ -413,19 +455,19 @@ proc fit::parameters {sparam_path noise_path temperature} {
     }
     set figures [lmap value $inoise {measure::noise_figure_db $value $temperature 50.0}]
 
-    set input [network $frequencies $s11]
-    set output [network $frequencies $s22]
+    set input [network $frequencies $s11 1]
+    set output [network $frequencies $s22 0]
     set gain [gain $frequencies $s21 $input $output]
     lassign [noise $noise_frequencies $figures] flat rising
 
     set result [dict create]
-    foreach name {input_series_capacitance input_conductance input_capacitance input_inductance} value $input {
+    foreach name {input_series_resistance input_series_inductance input_series_capacitance input_conductance input_capacitance input_inductance} value $input {
         dict set result $name $value
     }
-    foreach name {transconductance interstage_frequency interstage_quality} value $gain {
+    foreach name {current_gain interstage_frequency interstage_quality} value $gain {
         dict set result $name $value
     }
-    foreach name {output_series_capacitance output_conductance output_capacitance output_inductance} value $output {
+    foreach name {output_series_capacitance output_conductance output_capacitance output_inductance} value [lrange $output 2 5] {
         dict set result $name $value
     }
     dict set result flat_noise_resistance $flat

@@ -17,8 +17,9 @@ proc relative_error {value expected} {
 set fitted [fit::parameters [file join $cases sparam.dat] [file join $cases noise.dat] 27]
 
 # networks and gain come back within 0.1%
-foreach name {input_series_capacitance input_conductance input_capacitance input_inductance
-        transconductance interstage_frequency interstage_quality
+foreach name {input_series_resistance input_series_inductance input_series_capacitance
+        input_conductance input_capacitance input_inductance
+        current_gain interstage_frequency interstage_quality
         output_series_capacitance output_conductance output_capacitance output_inductance} {
     test fit-known-$name "$name of a known model within 0.1%" -body {
         set error [relative_error [dict get $fitted $name] [dict get $known_parameters $name]]
@@ -37,9 +38,11 @@ foreach name {flat_noise_resistance rising_noise_resistance} {
 
 test fit-transfer-equations "the fit's s21 equation gives the simulated model's s21 within 0.01 dB" -body {
     set table [measure::read_table [file join $cases sparam.dat]]
-    set input [lmap name {input_series_capacitance input_conductance input_capacitance input_inductance} {dict get $known_parameters $name}]
-    set gain [lmap name {transconductance interstage_frequency interstage_quality} {dict get $known_parameters $name}]
-    set output [lmap name {output_series_capacitance output_conductance output_capacitance output_inductance} {dict get $known_parameters $name}]
+    set input [lmap name {input_series_resistance input_series_inductance input_series_capacitance
+        input_conductance input_capacitance input_inductance} {dict get $known_parameters $name}]
+    set gain [lmap name {current_gain interstage_frequency interstage_quality} {dict get $known_parameters $name}]
+    set output [concat {0.0 0.0} [lmap name {output_series_capacitance output_conductance output_capacitance
+        output_inductance} {dict get $known_parameters $name}]]
     set worst 0.0
     foreach frequency [measure::column $table frequency] s21 [measure::complex_column $table s_2_1] {
         if {$frequency < 50e9 || $frequency > 70e9} continue
