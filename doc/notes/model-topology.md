@@ -8,13 +8,13 @@ A transconductance with one pole could not follow the transistors. At tt and 27 
 
 ## Input match
 
-The first input network was a series capacitance into a tank, the same form as the output. It kept S21 within 0.05 dB and S22 within 0.2 dB, but `make model-sweep` at tt and -40 C missed the 3 dB S11 row (model.s11_delta_db 3.62 dB). S11 there falls to -32 dB near 57.5 GHz, where an error of 0.008 in the reflection is already 3 dB. Plain series RLC and parallel GLC inputs were worse (4.2 to 7.7 dB at tt, slow and fast). A series resistance and inductance ahead of the series capacitance brought every corner and temperature below 1 dB (0.92 dB worst, fast at 27 C).
+The first input network was a series capacitance into a tank, the same form as the output. It kept S21 within 0.05 dB and S22 within 0.2 dB, but `make model-sweep` at tt and -40 C missed the 3 dB S11 row (model.s11_delta_db 3.62 dB). S11 there falls to -32 dB near 57.5 GHz, where an error of 0.008 in the reflection is already 3 dB. Plain series RLC and parallel GLC inputs were worse, 1.9 to 7.7 dB over the five corner and temperature points tried. A series resistance and inductance ahead of the series capacitance brought every corner and temperature below 1 dB (0.92 dB worst, fast at 27 C).
 
 The six input parameters are a fit, not the circuit's element values. The band fixes only the impedance's shape, and different corners settle in different places (a series resistance of 6 ohm at slow and 85 C, 40 to 50 ohm at tt and at fast and -40 C), so the values must not be compared across corners.
 
 ## Gain after the input network
 
-With the six-parameter input, a gain driven by the base voltage missed by up to 0.5 dB at fast and 27 C, because a small high-Q input tank put its own peak into the base voltage, and the interstage resonator had to undo it. The gain is now driven by the input current, whose magnitude follows only the input impedance, which stays near 50 ohm. Every corner and temperature is then within 0.05 dB at 60.5 GHz.
+With the six-parameter input, a gain driven by the base voltage missed by up to 0.54 dB at fast and 27 C. The base voltage then carried the shape of the fitted input tank, which has no counterpart in the circuit. The gain is now driven by the input current, whose magnitude follows only the input impedance, which stays near 50 ohm. Every corner and temperature is then within 0.05 dB at 60.5 GHz.
 
 ## Starts of the fit
 
