@@ -75,5 +75,8 @@ crossings: all
 model-sweep: all
 	tclsh scripts/model_sweep.tcl doc/model_sweep.md
 
+model-codes: all
+	tclsh scripts/model_codes.tcl doc/model_codes.md
+
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/model.tcl, from the project's root under signoff
+# usage: tclsh benches/model.tcl [codes], from the project's root under signoff
 
 source [file join [file dirname [info script]] rf.tcl]
 source [file join [file dirname [info script]] .. scripts fit.tcl]
@@ -91,7 +91,7 @@ proc model::centre {table values} {
     lindex [measure::in_band [measure::column $table frequency] $values 60.5e9 60.5e9] 0
 }
 
-proc model::main {} {
+proc model::main {mode} {
     set post::folder [rf::setting SIGNOFF_DIR]
     set temperature [post::temperature]
 
@@ -103,7 +103,10 @@ proc model::main {} {
         error "the sparam and noise runs trimmed to different codes"
     }
     measure::report code $code
-    agreement $temperature
+    set parameters [agreement $temperature]
+    if {$mode eq "codes"} {
+        codes $code $parameters $temperature
+    }
 }
 
 # fit the transistors' sparam.dat and noise.dat in the run folder, simulate
@@ -143,10 +146,92 @@ proc model::agreement {temperature} {
     measure::report nf_max_db [measure::worst max $model_band]
     measure::report transistor_nf_max_db [measure::worst max $transistor_band]
     measure::report nf_delta_db [fit::largest_difference $model_band $transistor_band]
+    return $parameters
+}
+
+# the transistors' currents, s21 and noise at 60.5 GHz at every code with
+# cal_en low, between 50 ohm ends, each echoed as "at_code CODE IC1 IC2
+# S21_MAGNITUDE INOISE". one noise run a code gives all four, because the
+# ratio of output to input noise is the transfer, and every analysis solves
+# its own operating point
+proc model::codes_deck {} {
+    variable root
+    set core xa.xcore
+    set first [join [lmap unit {1 2 3 4 5 6 7 8 9 10 11 12} {format "@q.$core.xq1_%d.qnpn13g2\[ic\]" $unit}] " + "]
+    set second [join [lmap unit {1 2 3} {format "@q.$core.xq2_%d.qnpn13g2\[ic\]" $unit}] " + "]
+    set lines {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend lines {*}[rf::apply_code $code] "alterparam searching=0" "reset" \
+            "noise v(rf_out) Vsource lin 2 60.5g 61g" "setplot previous" \
+            "let ic1 = $first" "let ic2 = $second" \
+            "let gain = 2 * onoise_spectrum\[0\] / inoise_spectrum\[0\]" "let input_noise = inoise_spectrum\[0\]" \
+            "echo \"at_code $code \$&ic1 \$&ic2 \$&gain \$&input_noise\""
+    }
+    join [list \
+        "gurwave first-stage current, gain and noise at every code" \
+        ".include [rf::setting SIGNOFF_HEADER]" \
+        ".include [rf::setting SIGNOFF_NETLIST]" \
+        ".include $root/spice/gurwave_analog.spice" \
+        [rf::fixture] \
+        ".options sparse" "Vsource source 0 dc 0 ac 1" "Rsource source rf_in 50" "Rload rf_out 0 50" \
+        ".control" {*}$lines ".endc" ".end"] "\n"
+}
+
+# the model at every code, its current gain scaled by the code's first-stage
+# current against the trimmed code's; the noise stays as fitted at the
+# trimmed code
+proc model::codes {trimmed parameters temperature} {
+    set output [rf::simulate codes [codes_deck]]
+    set rows [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^at_code (\d+) (\S+) (\S+) (\S+) (\S+)\s*$} $line -> code first second gain inoise]} {
+            foreach value [list $first $second $gain $inoise] {
+                if {![string is double -strict $value] || ![fit::finite $value]} {
+                    error "code $code: '$value' is not a number"
+                }
+            }
+            dict set rows $code [list $first $second $gain $inoise]
+        }
+    }
+    if {[dict size $rows] != 64} {
+        error "the codes run gave [dict size $rows] of 64 codes"
+    }
+    set reference [lindex [dict get $rows $trimmed] 0]
+    if {$reference <= 0} {
+        error "first-stage current $reference at the trimmed code"
+    }
+
+    set omega [expr {2.0 * $fit::pi * 60.5e9}]
+    set input [lmap name {input_series_resistance input_series_inductance input_series_capacitance
+        input_conductance input_capacitance input_inductance} {dict get $parameters $name}]
+    set output [concat {0.0 0.0} [lmap name {output_series_capacitance output_conductance output_capacitance
+        output_inductance} {dict get $parameters $name}]]
+    set noise_figure [fit::noise_figure_db 60.5e9 [dict get $parameters flat_noise_resistance] [dict get $parameters rising_noise_resistance]]
+
+    set channel [open [file join $post::folder model_codes.dat] w]
+    puts $channel "code ic1_ma ic2_ma transistor_gain_db transistor_nf_db model_gain_db model_nf_db"
+    set differences {}
+    for {set code 0} {$code < 64} {incr code} {
+        lassign [dict get $rows $code] first second gain inoise
+        set scale [expr {$first / $reference}]
+        set gain_parameters [list [expr {$scale * [dict get $parameters current_gain]}] \
+            [dict get $parameters interstage_frequency] [dict get $parameters interstage_quality]]
+        set model_gain [measure::db20 [measure::cabs [fit::transfer $omega $input $gain_parameters $output]]]
+        set transistor_gain [measure::db20 $gain]
+        lappend differences [expr {abs($model_gain - $transistor_gain)}]
+        puts $channel [format "%d %.6g %.6g %.6g %.6g %.6g %.6g" $code [expr {1e3 * $first}] [expr {1e3 * $second}] \
+            $transistor_gain [measure::noise_figure_db $inoise $temperature 50.0] $model_gain $noise_figure]
+    }
+    close $channel
+    measure::report codes_gain_delta_max_db [measure::worst max $differences]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {model::main} message]} {
+    if {[llength $argv] > 1 || ([llength $argv] == 1 && [lindex $argv 0] ne "codes")} {
+        puts stderr "usage: tclsh benches/model.tcl \[codes\]"
+        exit 2
+    }
+    if {[catch {model::main [lindex $argv 0]} message]} {
         puts stderr $message
         exit 1
     }
