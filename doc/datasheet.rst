@@ -139,7 +139,11 @@ lna_core (both cascode stages, the replica on a common centroid with the first s
 Behavioural model
 -----------------
 
-.. include:: datasheet_model.rst
+The Verilog-A model (model/gurwave_amp.va, compiled with OpenVAF) stands for the whole amplifier from pad to output over 57 to 64 GHz. It is unilateral. A series resistance, inductance and capacitance into a parallel tank form its input, the input current drives a resonator that gives the gain's band shape, and a parallel tank behind a series capacitance forms its output. Its noise is a series source at the pad with a flat part and a part rising with the square of frequency.
+
+The model bench fits every parameter at each corner from that corner's transistor S-parameter and noise runs at the trimmed code, then simulates the model between the same 50 ohm ports. The model's gain at 60.5 GHz (row model_gain), its noise figure, its S11 and S22 over the band, and its lowest gain in the band are rows of the table above. The input network's values are a fit to the band's impedance, not the circuit's element values, and they differ between corners. Outside 57 to 64 GHz the model only extrapolates (at 70 GHz and tt its S21 is 21.7 dB against the transistors' 19.7 dB).
+
+Two records run through the model outside CI. The model sweep (doc/model_sweep.md, `make model-sweep`) gives gain, NF and match from 50 to 70 GHz at every corner and temperature. The code record (doc/model_codes.md, `make model-codes`) gives the model's gain and NF over all 64 trim codes, with the gain scaled by each code's first-stage current from a DC operating point of the transistors. That scaling alone leaves the model's S21 up to 1.33 dB (slow) from the transistors' away from the trimmed code, and the model's NF is fitted at the trimmed code only.
 
 Trim logic
 ----------

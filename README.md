@@ -35,6 +35,8 @@ The project needs the `signoff` command of this machine, which runs every bench 
 | `make layout-png` | Plots the drawn lna_core into doc/lna_core_layout.png with KLayout |
 | `make flow` | Runs the trim logic through the stock OpenROAD flow into build/flow and prints its slack, route violations and logic power (about a minute on one core) |
 | `make datasheet` | Writes the datasheet's tables (doc/datasheet_figures.rst, doc/datasheet_supply.rst), the README's results table (doc/results.md) and the plots in doc/plots from the last whole run of signoff/gurwave.toml; `RUN="..."` names that run |
+| `make model` | Compiles model/gurwave_amp.va with OpenVAF into build/model/gurwave_amp.osdi (part of `make all`) |
+| `make model-codes` | Records the transistors' and the fitted model's S21 and NF at 60.5 GHz over all 64 trim codes at tt, slow and fast in doc/model_codes.md (outside CI, about 8 minutes) |
 | `make model-sweep` | Records the fitted model's gain, NF and match from 50 to 70 GHz at every corner and temperature in doc/model_sweep.md (outside CI) |
 
 .ci/run installs the Debian packages that it uses, builds from source, runs `make test`, prints signoff/pending, runs `signoff run` on every configuration in signoff/, and then writes the datasheet's tables and plots into build/doc from that run. @CITIME@
@@ -50,7 +52,7 @@ The project needs the `signoff` command of this machine, which runs every bench 
 | rtl | the trim logic sar_trim and its d_cosim wrapper |
 | flow | the OpenROAD flow's configuration, SDC, track and routing settings, and the timing session of the routed trim logic |
 | model | the Verilog-A model of gain, noise and match |
-| benches | the sign-off benches: sparam, noise and esd (a Tcl command bench with the DC search), cal (a Tcl command bench, the DC search and then the clocked trim), chain, por, trip, refloop, coupler, model (the fitted Verilog-A model against the transistors), logic (the self-checking testbench of sar_trim around a model of the DAC, replica and comparator, and its reset test, both in Icarus), flow (the trim logic through OpenROAD), supply (the supply crossing), and core for lna_core's own configuration |
-| scripts | the figure computations, the model's fit, the flow's report readers, the crossing runs, the datasheet's tables and plots, in Tcl |
+| benches | the sign-off benches: sparam, noise and esd (a Tcl command bench with the DC search), cal (a Tcl command bench, the DC search and then the clocked trim), chain, por, trip, refloop, coupler, model (the fitted Verilog-A model against the transistors), model_codes (the same at every trim code, for make model-codes, no row), logic (the self-checking testbench of sar_trim around a model of the DAC, replica and comparator, and its reset test, both in Icarus), flow (the trim logic through OpenROAD), supply (the supply crossing), and core for lna_core's own configuration |
+| scripts | the figure computations, the model's fit, sweep and code records, the flow's report readers, the crossing runs, the datasheet's tables and plots, in Tcl |
 | tests | tcltest cases of the figure computations, the fit, the report readers and the datasheet's tables, on inputs of known answer; and the planted faults (coupler ports swapped, an inductor slip in match_mid, a replica emitter off its ballast in the drawing, a trim bit decided on the wrong comparator polarity) |
 | doc | the datasheet, the design review, the crossing and model records, and the notes on design failures |
