@@ -12,4 +12,14 @@
 
 **Trial.** The DAC's current sources and reference at L = 3 um (W doubled, same W/L) took the same case from 0.95% to 0.82%; the DAC output part fell to about 0.2%. The other two parts are untouched by it, so that change alone cannot bring the slow-devices crossing under 1%. It was not kept, because it doubles the gate area on pbias, which sets the reference loop's phase margin, and that loop was not rerun.
 
+**Attempts at the worst case.** Each was run on a copy of the design with the supply bench alone at slow devices, fast passives and -40 C (signoff sim of crossings/gurwave_crossings.toml, bench supply, that corner at -40 C), against 1.30% as drawn.
+
+| Attempt | Change to bias_dac | supply_shift_pct |
+|---|---|---|
+| 1 | DAC current sources, the half-LSB cell and the reference Mref at L = 3 um, W doubled | 1.17% |
+| 2 | OTA tail and its bias device four times wider, for tail headroom at 1.75 V | 1.61% |
+| 3 | Both | 1.48% |
+
+The wider tail made the shift larger. Its cause was not isolated, and the likely path is the tail's current, which Rbias sets from vcc. Attempt 1 alone helps, but it leaves 0.17% over the limit and was not kept, for the reason given under Trial.
+
 **Open.** The row stands in signoff/pending with its best figure, 1.30%. What would close it is a master that sees Q1's Vce (a cascode on the master, biased from cascode_bias) together with a cascoded or regulated reference leg in the DAC. In the mismatch run on the compact drawing the worst sample is 4.79% low at fast (sample 14). This term raises Ic1, so that sample moves towards its target, and the highest sample at fast (1.92% high, sample 7) plus 1.30% stays at about 3.2%, inside the 5% limit. The signed figures of tt and slow were not kept from their runs, only the largest magnitude (4.09% and 4.27%), so the same argument is not shown there.
