@@ -12,3 +12,7 @@ Both slow decks spent most of their time in two places.
 - ngspice lowers the truncation-error factor trtol from 7 to 1 for the whole circuit once an xspice device is present ("Reducing trtol to 1 for xspice 'A' devices" in every log), so every analog node's step is held seven times tighter than the default. `set xtrtol=N` in a deck's control section sets it, and was tried and dropped. At 7 the cal transient at tt and -40 C took 66 s against 116 s with the same result, but at tt and 85 C the clocked trim ended at code 38 against 39 from the search (2.6 mV below the comparator's threshold at 39), and mismatch sample 3 at tt stopped at 2.17 us on a too small time step in the cascode bias stack's QD1 (signoff sim of the cal bench at tt with 20 samples). At 2 the run at 85 C kept code 39 in 90 s against 115 s, but sample 9 at tt stopped the same way at 1.97 us, where the CI run of the previous change, with trtol at 1, had finished it. The decks keep ngspice's own setting.
 
 The chain's remaining time is mostly in the tone window, where a pulse source forces about 44,000 of its 55,000 time points into 2.5 ns; that was left as it is. The CI run's time after these changes is in the README.
+
+## Run time now
+
+With the shunt and gmin stepping, damped trapezoidal integration in the cal transient and trapezoidal integration in the chain, the whole CI run on a clean clone took 28 minutes for commit 6a09c93 (while three other jobs shared the machine) and 27 minutes for commit 90fd0e9, which added the model, logic and flow benches and the three faults' runs. The sign-off of gurwave's rows took 1524 s of it, most of it in the 67 cal transients.
