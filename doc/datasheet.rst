@@ -123,6 +123,8 @@ Supply and reference
 
 .. include:: datasheet_supply.rst
 
+The power row of the table holds both rails after calibration. During the search, trial codes above the target draw more current from vcc for a few hundred nanoseconds, which the power row does not judge. The load on vref is the DAC reference's resistor and the divider that gives half. The trim logic's power is not in any ngspice run, because d_cosim draws no supply current, so it is taken from the routed flow and adds to the power row.
+
 Passive models
 --------------
 

@@ -60,7 +60,7 @@ Figures of the CI run of commit 90fd0e9 on a clean clone, 2026-12-23 (signoff ru
 | model_output_match | largest difference between the model's and the transistors' S22, 57 to 64 GHz, same corner (bench model) | at most 3 dB | 0.1451 dB | 0.18727 dB | slow | 2.81 dB | model, fitted to the extracted layout | met on the schematic |
 | model_band_gain | lowest S21 of the fitted model over 57 to 64 GHz, against the specification's S21 limit (bench model) | at least 10 dB | 23.15 dB | 22.613 dB | slow | 12.6 dB | model, fitted to the extracted layout | met on the schematic |
 
-The trim's error budget allows 5% for Ic1 against its target. The mismatch run's worst sample at each corner, which holds quantisation, the comparator, self-heating and the mismatch of the replica against Q1, is 4.09% at tt (sample 10), 4.27% at slow (sample 14) and 4.79% at fast (sample 14), 60 of 60 samples to a figure (signoff sim of the cal bench with 20 samples at each corner on the compact drawing, the same figures as the whole run above). The supply term, a trim decided at 1.75 V and 0.95 V and then run at 2.1 V, adds 0.65 to 0.95% at every corner and crossing and 1.30% at slow devices with fast passives and -40 C (the [crossing record](doc/crossings.md), written by `make crossings`), against 0.5% in the budget. It raises Ic1, so it moves the worst samples, which sit below their targets, towards them. It stands in signoff/pending with the noise figure at slow and 85 C.
+The trim's error budget allows 5% for Ic1 against its target. The mismatch run's worst sample at each corner, which holds quantisation, the comparator, self-heating and the mismatch of the replica against Q1, is 4.09% at tt (sample 10), 4.27% at slow (sample 14) and 4.79% at fast (sample 14), 60 of 60 samples to a figure (the whole run above, and the same figures in signoff sim of the cal bench with 20 samples at each corner), each below its target. The supply term, a trim decided at 1.75 V and 0.95 V and then run at 2.1 V, adds 0.65 to 0.95% at every corner and crossing and 1.30% at slow devices with fast passives and -40 C (the [crossing record](doc/crossings.md), written by `make crossings`), against 0.5% in the budget. It raises Ic1, so it moves those samples towards their targets, and the highest of the 60 samples (1.92% above its target) stays under 5% with it. It stands in signoff/pending with the noise figure at slow and 85 C.
 
 The [datasheet](doc/datasheet.rst) gives every figure with its source, the operating conditions, the search's peak current, the load on vref and the logic's power. The notes in doc/notes record each design failure met, with its cause and fix, and the [design review](doc/design_review.rst) the review's findings.
 

@@ -22,4 +22,4 @@
 
 The wider tail made the shift larger. Its cause was not isolated, and the likely path is the tail's current, which Rbias sets from vcc. Attempt 1 alone helps, but it leaves 0.17% over the limit and was not kept, for the reason given under Trial.
 
-**Open.** The row stands in signoff/pending with its best figure, 1.30%. What would close it is a master that sees Q1's Vce (a cascode on the master, biased from cascode_bias) together with a cascoded or regulated reference leg in the DAC. In the mismatch run on the compact drawing the worst sample is 4.79% low at fast (sample 14). This term raises Ic1, so that sample moves towards its target, and the highest sample at fast (1.92% high, sample 7) plus 1.30% stays at about 3.2%, inside the 5% limit. The signed figures of tt and slow were not kept from their runs, only the largest magnitude (4.09% and 4.27%), so the same argument is not shown there.
+**Open.** The row stands in signoff/pending with its best figure, 1.30%. What would close it is a master that sees Q1's Vce (a cascode on the master, biased from cascode_bias) together with a cascoded or regulated reference leg in the DAC. In the mismatch run on the compact drawing the worst sample is 4.79% low at fast (sample 14). This term raises Ic1, so that sample moves towards its target. In the CI run of commit 90fd0e9 the worst sample at each corner is below its target (tt sample 10 at -4.09%, slow sample 14 at -4.27%, fast sample 14 at -4.79%), and the highest of all 60 samples (fast sample 7, 1.92% high) plus 1.30% stays at about 3.2%, inside the 5% limit.
