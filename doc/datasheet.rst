@@ -123,7 +123,7 @@ Supply and reference
 
 .. include:: datasheet_supply.rst
 
-The power row of the table holds both rails after calibration. During the search, trial codes above the target draw more current from vcc for a few hundred nanoseconds, which the power row does not judge. The load on vref is the DAC reference's resistor and the divider that gives half. The trim logic's power is not in any ngspice run, because d_cosim draws no supply current, so it is taken from the routed flow and adds to the power row.
+The power row of the table holds both rails after calibration. During the search, trial codes above the target draw more current from vcc for a few hundred nanoseconds, which the power row does not judge. The load on vref is the resistive dividers that take from it: the comparator's half in vref_divider, a second half in bias_dac for the reference loop, and the reset's check of vref. The trim logic's power is not in any ngspice run, because d_cosim draws no supply current, so it is taken from the routed flow and adds to the power row.
 
 Passive models
 --------------
