@@ -7,6 +7,8 @@
 # process each, and every bench takes its corners one after the other, so
 # that no two runs share a bench's folder.
 
+source [file join [file dirname [info script]] records.tcl]
+
 namespace eval crossings {
     variable configuration crossings/gurwave_crossings.toml
     variable corners {
@@ -62,19 +64,7 @@ proc crossings::script {runs} {
 
 proc crossings::read_run {bench corner} {
     variable folder
-    set log [file join $folder $bench.$corner.log]
-    set output "no output: $log is missing"
-    set failed 1
-    if {[file exists $log]} {
-        set channel [open $log r]
-        set output [read $channel]
-        close $channel
-    }
-    if {[file exists $log.status]} {
-        set channel [open $log.status r]
-        set failed [expr {[string trim [read $channel]] ne "0"}]
-        close $channel
-    }
+    lassign [records::run_log [file join $folder $bench.$corner.log]] output failed
     verdict $bench $corner $output $failed
 }
 
@@ -130,9 +120,9 @@ proc crossings::main {record selected} {
     set channel [open $record w]
     puts $channel "# Crossing runs\n"
     puts $channel "Written by `make crossings` (tclsh scripts/crossings.tcl), a generated file. Each block's shortest bench is run once at the crossings of process, supply and temperature that the three sign-off corners leave out, with lna_core extracted from its drawing and the other blocks from their schematics. The supply crossing (bench supply) decides the trim at 1.75 V and 0.95 V, each reset threshold less its 50 mV tolerance, then runs the same code at 2.1 V and 1.26 V, at the lock's three corners and at the crossings. The corners are defined in crossings/gurwave_crossings.toml. A row that is missed or a bench that did not run is listed as such.\n"
-    set ended [lindex [lsort -integer [lmap log [glob -nocomplain [file join $folder *.log]] {file mtime $log}]] end]
+    set ended [records::ended $folder]
     if {$ended ne ""} {
-        puts $channel "The last of these runs ended at [clock format $ended -format {%Y-%m-%d %H:%M} -gmt 1] UTC.\n"
+        puts $channel "$ended\n"
     }
     puts $channel "| Corner | Devices | Passives | Temperature | Rails |"
     puts $channel "|---|---|---|---|---|"

@@ -2,6 +2,7 @@
 # usage: tclsh scripts/model_codes.tcl RECORD [--record-only]
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] records.tcl]
 
 namespace eval model_codes {
     variable configuration signoff/gurwave.toml
@@ -115,9 +116,9 @@ proc model_codes::main {record record_only} {
     set channel [open $record w]
     puts $channel "# Model over the trim codes\n"
     puts $channel "Written by `make model-codes` (tclsh scripts/model_codes.tcl), a generated file. At each corner, at its own temperature, the model_codes bench fits the Verilog-A model at the trimmed code as the model bench does. It then sets every code in turn with cal_en low and runs the transistors' noise analysis at 60.5 GHz, which gives the first-stage current (Ic1, the sum of Q1's units), the second stage's (Ic2), S21 as the ratio of output to input noise, and the noise figure. The model's S21 at each code is the fitted model's with its current gain scaled by that code's Ic1 against the trimmed code's, computed from the model's equations in scripts/fit.tcl. The model's noise is fitted at the trimmed code only and does not follow the code. Note that Q2 is biased from vb as well, so Ic2 moves with the code too, which the scaling leaves out.\n"
-    set ended [lindex [lsort -integer [lmap log [glob -nocomplain [file join $folder *.log]] {file mtime $log}]] end]
+    set ended [records::ended $folder]
     if {$ended ne ""} {
-        puts $channel "The last of these runs ended at [clock format $ended -format {%Y-%m-%d %H:%M} -gmt 1] UTC."
+        puts $channel $ended
     }
     puts $channel [join $sections "\n"]
     close $channel

@@ -2,6 +2,7 @@
 # usage: tclsh scripts/model_sweep.tcl RECORD [--record-only]
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] records.tcl]
 
 namespace eval model_sweep {
     variable configuration signoff/gurwave.toml
@@ -85,19 +86,7 @@ proc model_sweep::simulate {corner temperature} {
 
 proc model_sweep::read_run {corner temperature} {
     variable folder
-    set log [file join $folder $corner.$temperature.log]
-    set output "no output: $log is missing"
-    set failed 1
-    if {[file exists $log]} {
-        set channel [open $log r]
-        set output [read $channel]
-        close $channel
-    }
-    if {[file exists $log.status]} {
-        set channel [open $log.status r]
-        set failed [string trim [read $channel]]
-        close $channel
-    }
+    lassign [records::run_log [file join $folder $corner.$temperature.log]] output failed
     verdict $corner $temperature $output $failed
 }
 
@@ -158,9 +147,9 @@ proc model_sweep::main {record record_only} {
     set channel [open $record w]
     puts $channel "# Model sweep\n"
     puts $channel "Written by `make model-sweep` (tclsh scripts/model_sweep.tcl), a generated file. At each corner and temperature the model bench trims the transistors by its DC search, runs their S-parameters and noise at the trimmed code, fits the Verilog-A model to them and simulates the fitted model from 50 to 70 GHz. The agreement figures compare the model with the transistors over 57 to 64 GHz, and the responses below are the fitted model's alone. Outside the band the model is an extrapolation of the band's fit. A run that missed a row or did not run is listed as such.\n"
-    set ended [lindex [lsort -integer [lmap log [glob -nocomplain [file join $folder *.log]] {file mtime $log}]] end]
+    set ended [records::ended $folder]
     if {$ended ne ""} {
-        puts $channel "The last of these runs ended at [clock format $ended -format {%Y-%m-%d %H:%M} -gmt 1] UTC.\n"
+        puts $channel "$ended\n"
     }
     puts $channel "## Agreement\n"
     puts $channel "| Corner | Temperature | Code | Model S21 at 60.5 GHz (dB) | Transistor S21 at 60.5 GHz (dB) | S21 difference (dB) | Lowest model S21 (dB) | Highest model NF (dB) | Largest NF difference (dB) | Largest S11 difference (dB) | Largest S22 difference (dB) | Verdict |"
