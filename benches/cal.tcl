@@ -70,7 +70,7 @@ XRcopy target_top 0 0 rsil w=2.0e-6 l=42.15e-6 m=1 b=0
         "let replica_vce = v(xdut.xanalog.rep_c) - v(xdut.xanalog.xcore.replica_collector)" \
         "wrdata cal.dat v(vddl) v(clk) rst_n v(calib_done) ic1 i_target v(code_out5) v(code_out4) v(code_out3) v(code_out2) v(code_out1) v(code_out0) rep_c replica_vce" \
         "let vcc_current = -i(vcc)" "let vref_current = -i(vref)" \
-        "wrdata supply.dat rst_n v(calib_done) vcc_current vref_current" \
+        "wrdata supply.dat v(vddl) rst_n v(calib_done) vcc_current vref_current" \
         ".endc" ".end"] "\n"]
     string map [list @method@ $method] $deck
 }
@@ -112,7 +112,7 @@ proc cal::main {} {
 proc cal::supply_figures {} {
     set data [post::table supply.dat]
     set times [measure::column $data time]
-    set level [expr {0.5 * [lindex [measure::column [post::table cal.dat] v(vddl)] end]}]
+    set level [expr {0.5 * [lindex [measure::column $data v(vddl)] end]}]
     set reset [measure::crossing $times [measure::column $data rst_n] $level rise]
     set done [measure::crossing $times [measure::column $data v(calib_done)] $level rise $reset]
     set search {}

@@ -36,13 +36,11 @@ proc crossings::verdict {bench corner output failed} {
     }
     # signoff sim exits 1 on a missed row as well as on a run that failed
     set unmet [lsearch -all -inline -not -regexp $rows {, met[ :]}]
+    set unmeasured [expr {![llength $figures] || [llength [lsearch -all -inline -glob $rows "*not measured*"]]}]
     set verdict met
-    if {![llength $figures] || [llength [lsearch -all -inline -glob $rows "*not measured*"]]} {
-        set verdict "did not run"
-        lappend rows [lindex [split [string trim $output] "\n"] end]
-    } elseif {[llength $unmet]} {
+    if {!$unmeasured && [llength $unmet]} {
         set verdict missed
-    } elseif {$failed} {
+    } elseif {$unmeasured || $failed} {
         set verdict "did not run"
         lappend rows [lindex [split [string trim $output] "\n"] end]
     }
