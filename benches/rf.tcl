@@ -174,12 +174,22 @@ proc rf::simulate {name text} {
     if {$failed} {
         error "ngspice failed on $deck, see $log"
     }
-    foreach line [split $output "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|aborted|no such command|undefined parameter|unable to open} $line]} {
-            error "$log: $line"
-        }
+    set line [voiding $output]
+    if {$line ne ""} {
+        error "$log: $line"
     }
     return $output
+}
+
+# the first line of a run's output that voids it, or nothing; \y is tcl's word
+# boundary, since \b would be a backspace
+proc rf::voiding {output} {
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|aborted|no such command|undefined parameter|unable to open} $line]} {
+            return $line
+        }
+    }
+    return ""
 }
 
 proc rf::printed {output name} {
