@@ -5,6 +5,7 @@ lna_core between its passive networks, 50 ohm ports, first stage at the target c
 .include $ROOT/spice/match_mid.spice
 .include $ROOT/spice/match_out.spice
 .include $ROOT/spice/e_return.spice
+.include $ROOT/spice/wiring.spice
 
 * rail through 0.2 ohm
 Vcc vcc_s 0 {vdd}
@@ -26,7 +27,10 @@ Xin iso b1 vb 0 match_in
 Xmid c1 b2 vb vcc 0 match_mid
 Xout c2 rf_out vcc 0 match_out
 Xreturn e1 e2 erep 0 e_return
-XDUT b1 e1 c1 b2 e2 c2 vb erep rep_c sense vcc 0 lna_core
+XDUT b1 e1 c1 b2 e2 c2 vb erep rep_c sense vcc 0 q1_collector qc1_emitter q2_collector qc2_emitter
++ cas1_return cas2_return casr_return sense_return lna_core
+Xwiring q1_collector qc1_emitter q2_collector qc2_emitter cas1_return cas2_return casr_return
++ sense_return 0 core_wiring
 
 .control
 op

@@ -33,7 +33,10 @@ iprobe 0 ota_out dc 0 ac 0
 xdac_m code5 code4 code3 code2 code1 code0 cal_en vref m_vb m_gref m_gref m_pbias vcc vddl 0 bias_dac
 riso iso 0 50
 xmatch_in iso b1 m_vb 0 match_in
-xcore b1 e1 c1 b2 e2 c2 m_vb erep rep_c sense vcc 0 lna_core
+xcore b1 e1 c1 b2 e2 c2 m_vb erep rep_c sense vcc 0 q1_collector qc1_emitter q2_collector
++ qc2_emitter cas1_return cas2_return casr_return sense_return lna_core
+xwiring q1_collector qc1_emitter q2_collector qc2_emitter cas1_return cas2_return casr_return
++ sense_return 0 core_wiring
 xmatch_mid c1 b2 m_vb vcc 0 match_mid
 xmatch_out c2 rf_out vcc 0 match_out
 rload rf_out 0 50

@@ -86,12 +86,12 @@ proc rf::search {} {
 proc rf::headroom {} {
     set core xa.xcore
     set figures [list \
-        q1_vce_v "v($core.q1_collector) - v($core.q1_emitter_1)" \
-        q1_vbc_v "v(xa.b1) - v($core.q1_collector)" \
+        q1_vce_v "v(xa.q1_collector) - v($core.q1_emitter_1)" \
+        q1_vbc_v "v(xa.b1) - v(xa.q1_collector)" \
         q1_ballast_v "v($core.q1_emitter_1) - v(xa.e1)" \
         replica_ballast_v "v($core.replica_emitter_1) - v(xa.erep)" \
-        qc1_vce_v "v(xa.c1) - v($core.q1_collector)" \
-        qc2_vce_v "v(xa.c2) - v($core.q2_collector)" \
+        qc1_vce_v "v(xa.c1) - v(xa.qc1_emitter)" \
+        qc2_vce_v "v(xa.c2) - v(xa.qc2_emitter)" \
         replica_cascode_vce_v "v(xa.rep_c) - v($core.replica_collector)" \
         cascode_bias_v "v($core.cascode_bias)"]
     set lines {}

@@ -14,7 +14,7 @@ Rclk clk_s clk 50
 Vramp ramp 0 pwl(0 0.5925 300n 0.5925 2.7u 0.6045 5.1u 0.5925)
 XRsense ramp sense 0 rsil w=2e-6 l=42.15e-6 m=1 b=0
 
-Xdivider vref half 0 vref_divider
+Xdivider vref half 0 0 vref_divider
 Xclock clk clk_int vddl 0 clock_buffer
 Xcomparator sense half clk_int cmp vddl 0 comparator
 Ccmp cmp 0 5f

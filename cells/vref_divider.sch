@@ -25,8 +25,9 @@ spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 300 -30 0 1 {name=l3 sig_type=std_logic lab=half}
-C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=foot}
 T {same as rtop} 340 40 0 0 0.2 0.2 {}
+T {its foot goes to the foot of rsense, not to vss, so that a drop in their common return moves half and sense alike} 340 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Ch
 model=cap_cmim
 w=36.5u
@@ -45,4 +46,5 @@ C {lab_pin.sym} 0 250 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {wire to the comparator} 40 260 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vref}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=half}
-C {iopin.sym} -300 80 0 0 {name=p3 lab=vss}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=foot}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}

@@ -17,19 +17,26 @@ set rsense {w 2.0 l 42.15}
 set cascode_bias {w 1.0 top_l 125.71 bottom_l 164.29 segment_l 42.0 diode_nx 8}
 # one 40 um square cap_cmim, drawn as four in parallel
 set bias_cap {w 20.0 l 20.0 count 4}
+# each cascode base: four 10 um cap_rfcmim, and 100 ohm from the shared bias line
+set base_cap {w 10.0 pitch 11.6}
+set base_riso {w 1.0 l 13.0}
+# pwell block beyond an rf mim, as the kit's own cap_rfcmim draws it; the second stage's tiles
+# leave room for 2 um only, 1.21 um (npnG2.d) short of its transistors
+set rf_margin 3.0
+set rf_margin_tile 2.0
 
 # floorplan
 set tile_w 22.0
 set segment_gap 0.9
 set channel_h 4.0
 
-# first stage, about its centre: the pitch holds two ballasts side by side, and cap_near keeps a
-# far unit's topmetal1 pad 1.64 um (TM1.b) from the near cap's plate
+# first stage, about its centre: the pitch holds two ballasts side by side, and cap_near keeps the
+# bypass caps' pwell block clear of the replica rows, since an rf mim may not lie over a device
 set stage1 {
     pitch 8.4
-    lines {q1_collector 0.0 q1 2.9 b1 6.9 replica_collector 9.3 replica 13.3 vb 17.3 jog 17.9 near 19.1 erep 34.95}
+    lines {q1_collector 0.0 q1 2.9 b1 6.9 replica_collector 9.3 replica 13.3 vb 17.3 jog 17.9 near 19.1 erep 35.5}
     cap_pitch 21.4
-    cap_near 6.4
+    cap_near 21.0
     strap_half 1.5
 }
 
@@ -78,6 +85,12 @@ proc stack {x y from to {half 0.3}} {
     for {set level $from} {$level < $to} {incr level} {
         around via$level $x $y $half
     }
+    # an array of cuts needs its own end cap in each metal (M2.c1)
+    if {$half > 0.3} {
+        for {set level $from} {$level <= $to} {incr level} {
+            around metal$level $x $y [expr {$half + 0.1}]
+        }
+    }
 }
 
 set serial 0
@@ -101,11 +114,16 @@ proc resistor {x y w l} {
     }
 }
 
-proc mim {x y w l} {
+# a mim centred on (x, y); an rf one sits in a pwell block reaching margin past it, which makes
+# magic extract it as the kit's cap_rfcmim, with its plate and feed inductance
+proc mim {x y w l {margin 0}} {
     global serial
     incr serial
     box [grid [expr {$x - $w / 2.0 - 0.6}]]um [grid [expr {$y - $l / 2.0 - 0.6}]]um [grid [expr {$x - $w / 2.0 - 0.6}]]um [grid [expr {$y - $l / 2.0 - 0.6}]]um
     magic::gencell sg13g2::cap_cmim c$serial w $w l $l
+    if {$margin > 0} {
+        rect pblock [expr {$x - $w / 2.0 - $margin}] [expr {$y - $l / 2.0 - $margin}] [expr {$x + $w / 2.0 + $margin}] [expr {$y + $l / 2.0 + $margin}]
+    }
 }
 
 # straight segments in series, stepping sideways by dx, the first fed at its end towards sign;
@@ -214,7 +232,7 @@ proc block {x0 y0 columns rows sizes plane emitter} {
             set mid [expr {$x0 + ($c + 0.5) * $tile_w}]
             incr serial
             unit_cell $mid $row $sizes $geometry $channel ${emitter}_$serial
-            mim $mid [expr {$at + $sign * [dict get $geometry centre]}] [dict get $sizes bypass_w] [dict get $sizes bypass_l]
+            mim $mid [expr {$at + $sign * [dict get $geometry centre]}] [dict get $sizes bypass_w] [dict get $sizes bypass_l] $::rf_margin_tile
         }
     }
     return $found
@@ -235,9 +253,34 @@ proc bus {ys x0 x1 bus_x layer {half 0.2} {spine 0.4}} {
     rect $layer [expr {$bus_x - $spine}] [expr {$low - 0.3}] [expr {$bus_x + $spine}] [expr {$high + 0.3}]
 }
 
-# one cascode transistor of nx emitters, its emitter strapped on metal3 to emitter_x; its
-# base and collector are taken out on the other side, the base to a metal2 riser
-proc cascode {x y nx side emitter_x emitter_net collector_net {strap 1}} {
+# the replica's emitter return: its metal2 lines backed by metal3 and metal4 strips outward, and a
+# spine on metal4 and metal5 with the pin, so that its drop stays near that of q1's plane
+set erep_spine {left -8.6 right -4.6 strip 5.0}
+proc erep_return {ys x1} {
+    dict with ::erep_spine {}
+    set centre [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+    set reach 0.0
+    foreach y $ys {
+        set out [expr {$y > $centre ? 1 : -1}]
+        set inner [expr {$y - $out * 0.35}]
+        set outer [expr {$y + $out * ($strip - 0.35)}]
+        rect metal2 $left [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
+        rect metal3 $left $inner $x1 $outer
+        rect metal4 $left $inner $x1 $outer
+        rect via2 [expr {$left + 0.3}] [expr {$inner + $out * 0.05}] [expr {$x1 - 0.3}] [expr {$y + $out * 0.45}]
+        rect via3 [expr {$left + 0.3}] [expr {$inner + $out * 0.3}] [expr {$x1 - 0.3}] [expr {$outer - $out * 0.3}]
+        set reach [expr {max($reach, abs($outer - $centre))}]
+    }
+    rect metal4 $left [expr {$centre - $reach}] $right [expr {$centre + $reach}]
+    rect metal5 $left [expr {$centre - $reach}] $right [expr {$centre + $reach}]
+    rect via4 [expr {$left + 0.3}] [expr {$centre - $reach + 0.3}] [expr {$right - 0.3}] [expr {$centre + $reach - 0.3}]
+}
+
+# one cascode transistor of nx emitters, its emitter strapped to emitter_x, where line_net meets
+# it; a line_net of its own ends short of the emitter strip, so that the two are pins that the
+# wiring model outside joins. base and collector are taken out on the other side, and beyond
+# them sits the base's own decoupling, fed from above through riso
+proc cascode {x y nx side emitter_x line_net emitter_net collector_net return_net {strap 1}} {
     set span [expr {($nx - 1) * 1.85}]
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     if {$nx == 1} {
@@ -247,27 +290,79 @@ proc cascode {x y nx side emitter_x emitter_net collector_net {strap 1}} {
     }
     set first [expr {$x - 0.6}]
     set last [expr {$x + $span + 0.6}]
+    set split [expr {$line_net ne $emitter_net}]
+    set line_end [expr {$split ? $first - 1.0 : $first}]
     if {$strap} {
         rect via2 $first [expr {$y - 0.55}] $last [expr {$y + 0.45}]
-        rect metal3 [expr {min($emitter_x, $first)}] [expr {$y - 0.55}] [expr {max($emitter_x, $last)}] [expr {$y + 0.45}]
+        rect metal3 [expr {$split ? $first : min($emitter_x, $first)}] [expr {$y - 0.55}] [expr {max($emitter_x, $last)}] [expr {$y + 0.45}]
         label $emitter_net c metal3
+        if {$split} {
+            port make
+            pin $line_net metal3 $emitter_x [expr {$y - 0.55}] $line_end [expr {$y + 0.45}]
+        }
     } else {
         # the pcell's own metal2 strip already joins the emitters; a metal3 strap over it
         # would only add capacitance to the node
-        rect metal2 [expr {min($emitter_x, $first)}] [expr {$y - 0.25}] $first [expr {$y + 0.25}]
-        label $emitter_net c metal2
+        pin $line_net metal2 [expr {min($emitter_x, $line_end)}] [expr {$y - 0.25}] $line_end [expr {$y + 0.25}]
+        if {$split} {
+            pin $emitter_net metal2 $first [expr {$y - 0.25}] [expr {$first + 0.6}] [expr {$y + 0.25}]
+        }
     }
 
     set edge [expr {$side > 0 ? $x + $span + 3.35 : $x - 3.35}]
     set base_x [expr {$edge + $side * 1.0}]
+    set base_y [expr {$y - 1.14}]
     set bar_end [expr {$side > 0 ? $x + $span + 0.9 : $x - 0.9}]
     rect metal1 $bar_end [expr {$y - 1.26}] [expr {$base_x + $side * 0.3}] [expr {$y - 1.02}]
-    around via1 $base_x [expr {$y - 1.14}] 0.3
     set collector_x [expr {$edge + $side * 3.0}]
     rect metal1 $bar_end [expr {$y + 1.05}] [expr {$collector_x + $side * 0.3}] [expr {$y + 1.25}]
     stack $collector_x [expr {$y + 1.15}] 1 3
     pin $collector_net metal3 [expr {$collector_x - 0.4}] [expr {$y + 0.75}] [expr {$collector_x + 0.4}] [expr {$y + 1.55}]
-    return [dict create base_x $base_x low [expr {$y - 1.5}] high [expr {$y + 1.5}] outer [expr {$collector_x + $side * 0.4}]]
+
+    # base to topmetal1 on wide vias, since a single cut is 9 ohm
+    around metal1 $base_x $base_y 0.7
+    stack $base_x $base_y 1 6 0.6
+
+    # decoupling: four units, their bottom plates the return pin
+    set unit [dict get $::base_cap w]
+    set pitch [dict get $::base_cap pitch]
+    set margin $::rf_margin
+    set bank [expr {$collector_x + $side * 1.0}]
+    set near_x [expr {$bank + $side * ($margin + $unit / 2.0)}]
+    set far_x [expr {$near_x + $side * $pitch}]
+    foreach bx [list $near_x $far_x] {
+        foreach by [list [expr {$y - $pitch / 2.0}] [expr {$y + $pitch / 2.0}]] {
+            mim $bx $by $unit $unit $margin
+        }
+    }
+    set plate [expr {$unit / 2.0 + 0.6}]
+    set top [expr {$unit / 2.0 - 0.2}]
+    rect metal5 [expr {$near_x - $side * $plate}] [expr {$y - $pitch / 2.0 - $plate}] [expr {$far_x + $side * $plate}] [expr {$y + $pitch / 2.0 + $plate}]
+    pin $return_net metal5 [expr {$far_x - 1.0}] [expr {$y - 1.0}] [expr {$far_x + 1.0}] [expr {$y + 1.0}]
+    # the plates joined on topmetal2, since topmetal1 between them would come within 0.6 um of a
+    # mim (MIM.e); the base reaches the lower near plate on topmetal1
+    rect metal7 [expr {$near_x - $side * $top}] [expr {$y - $pitch / 2.0 - $top}] [expr {$far_x + $side * $top}] [expr {$y + $pitch / 2.0 + $top}]
+    foreach bx [list $near_x $far_x] {
+        foreach by [list [expr {$y - $pitch / 2.0}] [expr {$y + $pitch / 2.0}]] {
+            around via6 $bx $by [expr {$top - 1.0}]
+        }
+    }
+    set strap_y [expr {$y - 3.3}]
+    rect metal6 [expr {$base_x - $side * 1.0}] [expr {$strap_y - 1.5}] $near_x [expr {$strap_y + 1.5}]
+    rect metal6 [expr {$base_x - 1.0}] $strap_y [expr {$base_x + 1.0}] [expr {$base_y + 0.6}]
+
+    # riso above the base; its lower end rises to the decoupled plate on topmetal1
+    set riso_w [dict get $::base_riso w]
+    set riso_l [dict get $::base_riso l]
+    set low_end [expr {$y + 3.2}]
+    resistor $base_x [expr {$low_end + $riso_l / 2.0 + 0.2}] $riso_w $riso_l
+    stack $base_x $low_end 1 6 0.4
+    rect metal6 [expr {$base_x - 1.0}] [expr {$base_y - 0.6}] [expr {$base_x + 1.0}] [expr {$low_end + 1.0}]
+    set high_end [expr {$low_end + $riso_l + 0.4}]
+    around via1 $base_x $high_end 0.3
+
+    set outer [expr {$far_x + $side * ($unit / 2.0 + $margin)}]
+    return [dict create base_x $base_x low [expr {$y - 1.5}] high [expr {$y + 1.5}] riso_top $high_end outer $outer]
 }
 
 # npn13G2 of more than one emitter are the kit's pcells, made by klayout
@@ -335,8 +430,8 @@ proc stage1_unit {cx cy side u kind emitter sizes lines cap} {
         around via4 $x $y 1.0
         around via5 $x $y 1.0
         urect metal4 [expr {$u - 0.5}] $row [expr {$u + 0.5}] $near
-        stack $x [at_y $near] 1 4
-        stack $fx $fy 1 5
+        stack $x [at_y $near] 1 4 0.45
+        stack $fx $fy 1 5 0.45
         set label_layer metal4
 
         lassign $cap cap_u cap_v far
@@ -360,9 +455,10 @@ proc stage1_unit {cx cy side u kind emitter sizes lines cap} {
         urect metal3 [expr {$u - 0.3}] $row [expr {$u + 0.3}] [expr {$jog + 0.3}]
         urect metal3 [expr {$u - 0.3}] [expr {$jog - 0.3}] [expr {$u + $first + 0.3}] [expr {$jog + 0.3}]
         urect metal3 [expr {$u + $first - 0.3}] [expr {$jog - 0.3}] [expr {$u + $first + 0.3}] $near
-        stack [at_x [expr {$u + $first}]] [at_y $near] 1 3
-        around via1 $fx $fy 0.3
+        stack [at_x [expr {$u + $first}]] [at_y $near] 1 3 0.45
+        stack $fx $fy 1 4 0.45
         rect metal2 [expr {$fx - 0.25}] $fy [expr {$fx + 0.25}] [at_y [dict get $lines erep]]
+        rect metal4 [expr {$fx - 0.45}] $fy [expr {$fx + 0.45}] [at_y [dict get $lines erep]]
         set label_layer metal3
     }
 
@@ -404,8 +500,8 @@ proc stage1_block {x0 y0 sizes} {
             stage1_unit $cx $cy $side $u q1 q1_emitter_$serial $sizes $lines [list $cap_u $cap_v $far]
             stage1_unit $cx $cy $side $u replica replica_emitter_$serial $sizes $lines {}
             if {$side > 0} {
-                mim [expr {$cx + $cap_u}] [expr {$cy + $cap_v}] [dict get $sizes bypass_w] [dict get $sizes bypass_l]
-                mim [expr {$cx + $cap_u}] [expr {$cy - $cap_v}] [dict get $sizes bypass_w] [dict get $sizes bypass_l]
+                mim [expr {$cx + $cap_u}] [expr {$cy + $cap_v}] [dict get $sizes bypass_w] [dict get $sizes bypass_l] $::rf_margin
+                mim [expr {$cx + $cap_u}] [expr {$cy - $cap_v}] [dict get $sizes bypass_w] [dict get $sizes bypass_l] $::rf_margin
             }
         }
     }
@@ -431,18 +527,18 @@ set b1_x [expr {$cx - $reach - 4.0}]
 bus [dict get $q1 b1] [expr {$b1_x - 1.0}] [expr {$cx + $reach}] $b1_x metal3 0.5 1.0
 bus [dict get $q1 replica_collector] -3.1 [expr {$cx + $reach}] -2.6 metal3
 bus [dict get $q1 vb] -1.4 [expr {$cx + $reach}] -1.0 metal3
-bus [dict get $q1 erep] -4.6 [expr {$cx + $reach + 4.2}] -4.2 metal4
+erep_return [dict get $q1 erep] [expr {$cx + $reach + 4.2}]
 pin b1 metal3 [expr {$b1_x - 1.0}] [expr {$middle - 0.5}] [expr {$b1_x + 1.0}] [expr {$middle + 0.5}]
 pin vb metal3 -1.4 [expr {$middle - 0.5}] -0.6 [expr {$middle + 0.5}]
-pin erep metal4 -4.6 [expr {$middle - 0.5}] -3.8 [expr {$middle + 0.5}]
+pin erep metal5 [dict get $erep_spine left] [expr {$middle - 0.5}] [dict get $erep_spine right] [expr {$middle + 0.5}]
 
 # qc1 in a notch of the emitter plane, fed straight along the band
 set qc1_x [expr {$cx + $reach + 5.0}]
 clear metal5 [expr {$cx + $reach + 2.2}] [expr {$middle - 5.8}] [expr {$right + 0.1}] [expr {$middle + 5.8}]
 set nx [dict get $cascode_nx qc1]
-set qc1 [cascode $qc1_x $middle $nx 1 [expr {$cx - $reach}] q1_collector c1 0]
+set qc1 [cascode $qc1_x $middle $nx 1 [expr {$cx - $reach}] q1_collector qc1_emitter c1 cas1_return 0]
 set nx [dict get $cascode_nx qcr]
-set qcr [cascode [expr {-7.0 - ($nx - 1) * 1.85}] [expr {$middle + 6.0}] $nx -1 -2.6 replica_collector rep_c]
+set qcr [cascode [expr {-9.0 - ($nx - 1) * 1.85}] [expr {$middle + 6.0}] $nx -1 -2.6 replica_collector replica_collector rep_c casr_return]
 
 # second stage beside the first cascode, its bases facing one shared line
 
@@ -457,18 +553,24 @@ rect metal2 [expr {$x0 - 2.0}] [expr {$middle2 - 0.2}] [expr {$right2 - $tile_w 
 pin b2 metal2 [expr {$x0 - 2.0}] [expr {$middle2 - 0.2}] [expr {$x0 - 1.2}] [expr {$middle2 + 0.2}]
 bus [dict get $q2 near] [expr {$x0 + 0.3}] [expr {$right2 + 3.1}] [expr {$right2 + 2.6}] metal3
 set nx [dict get $cascode_nx qc2]
-set qc2 [cascode [expr {$right2 + 7.0}] $middle2 $nx 1 [expr {$right2 + 2.6}] q2_collector c2]
+set qc2 [cascode [expr {$right2 + 7.0}] $middle2 $nx 1 [expr {$right2 + 2.6}] q2_collector qc2_emitter c2 cas2_return]
 
-# cascode bases, joined over the top
+# cascode bias line over the top, to each base's riso; the replica cascode's riso and the bias
+# stack meet it on a hub beyond that cascode's decoupling
 set bias_y [expr {max($top, [dict get $q2 top]) + 3.0}]
-foreach column [list $qcr $qc1 $qc2] {
+set hub_x [expr {[dict get $qcr outer] - 1.0}]
+foreach column [list $qc1 $qc2] {
     set x [dict get $column base_x]
-    rect metal2 [expr {$x - 0.3}] [dict get $column low] [expr {$x + 0.3}] $bias_y
+    rect metal2 [expr {$x - 0.3}] [dict get $column riso_top] [expr {$x + 0.3}] $bias_y
     stack $x $bias_y 2 4
 }
+set x [dict get $qcr base_x]
+rect metal2 $hub_x [expr {[dict get $qcr riso_top] - 0.3}] $x [expr {[dict get $qcr riso_top] + 0.3}]
+rect metal2 [expr {$hub_x - 0.3}] [dict get $qcr riso_top] [expr {$hub_x + 0.3}] $bias_y
+stack $hub_x $bias_y 2 4
 box [grid [dict get $qc1 base_x]]um [grid [expr {$bias_y - 0.4}]]um [grid [expr {[dict get $qc1 base_x] + 0.8}]]um [grid [expr {$bias_y + 0.4}]]um
 label cascode_bias c metal4
-rect metal4 [dict get $qcr base_x] [expr {$bias_y - 0.4}] [dict get $qc2 base_x] [expr {$bias_y + 0.4}]
+rect metal4 $hub_x [expr {$bias_y - 0.4}] [dict get $qc2 base_x] [expr {$bias_y + 0.4}]
 
 # a diode-connected npn13G2 of nx emitters, base and collector joined at its right end;
 # returns that node's metal2 pad and the emitter strip's ends
@@ -486,17 +588,21 @@ proc diode {x y nx} {
 }
 
 # sense resistor beside the replica's cascode
-set sense_x [expr {[dict get $qcr outer] - 4.0}]
+set sense_x [expr {$hub_x - 4.0}]
 set sense_y [expr {$top / 2.0}]
 resistor $sense_x $sense_y [dict get $rsense w] [dict get $rsense l]
 set reach [expr {[dict get $rsense l] / 2.0 + 0.2}]
 pin sense metal1 [expr {$sense_x - 1.0}] [expr {$sense_y + $reach - 0.25}] [expr {$sense_x + 1.0}] [expr {$sense_y + $reach + 0.25}]
-set vss_taps [list [list $sense_x [expr {$sense_y - $reach}] down]]
+# its foot is a pin of its own, where the divider's foot and the reference's ground meet it
+set foot [expr {$sense_y - $reach}]
+set half_w [expr {[dict get $rsense w] / 2.0 + 0.5}]
+pin sense_return metal1 [expr {$sense_x - $half_w}] [expr {$foot - 2.5}] [expr {$sense_x + $half_w}] [expr {$foot + 0.25}]
+set vss_taps {}
 
 # cascode base stack: vcc, a resistor, cascode_bias, two diodes, a resistor, vss
 set w [dict get $cascode_bias w]
 set pitch [expr {$w + $segment_gap}]
-set base_x [dict get $qcr base_x]
+set base_x $hub_x
 set x [expr {$sense_x - 6.0}]
 set y [expr {$top / 2.0}]
 set count [expr {int(ceil([dict get $cascode_bias top_l] / [dict get $cascode_bias segment_l]))}]

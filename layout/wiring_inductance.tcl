@@ -61,17 +61,18 @@ set b1_w 1.0
 # so the halves not listed add the same again, which the shares and counts below include
 
 # each unit's feed to its bypass: the via stack from metal2 up to topmetal1 (about 5 um high,
-# 2 um square); the inner unit of each pair then takes a topmetal1 strap, 3 um wide, 3.7 um to its
-# cap in the near row, the outer one a topmetal2 strap, 3 um wide, 28.9 um over the near row to its
-# cap in the far row; then the metal5 plane, 64 um wide, 16.4 um from the near row's caps to e1 at
-# the band's middle and 21.4 um more to the far row's
+# 2 um square); the inner unit of each pair then takes a topmetal1 strap, 3 um wide, 19.1 um to its
+# cap in the near row, the outer one a topmetal2 strap, 3 um wide, 43.5 um over the near row to its
+# cap in the far row; then the metal5 plane, 64 um wide, 31 um from the near row's caps to e1 at
+# the band's middle and 21.4 um more to the far row's. the caps sit beyond the replica rows,
+# because an rf mim's pwell block may not cover a transistor
 set q1_emitter {}
 for {set k 0} {$k < 6} {incr k} {
-    lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] 0] [list 3.7 3.0 $tm1 [expr {1 / 12.0}] 0]
-    lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] [expr {$k == 0}]] [list 28.9 3.0 $tm2 [expr {1 / 12.0}] [expr {$k == 0}]]
+    lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] 0] [list 19.1 3.0 $tm1 [expr {1 / 12.0}] 0]
+    lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] [expr {$k == 0}]] [list 43.5 3.0 $tm2 [expr {1 / 12.0}] [expr {$k == 0}]]
 }
 foreach half {0 1} {
-    lappend q1_emitter [list 16.4 64.0 $m5 0.5 [expr {$half == 0}]] [list 21.4 64.0 $m5 0.25 [expr {$half == 0}]]
+    lappend q1_emitter [list 31.0 64.0 $m5 0.5 [expr {$half == 0}]] [list 21.4 64.0 $m5 0.25 [expr {$half == 0}]]
 }
 feed "q1 emitter" $q1_emitter
 
@@ -125,3 +126,29 @@ for {set k 0} {$k < 3} {incr k} {
     lappend q2c [list 3.9 0.4 $m1 [expr {1 / 3.0}] [expr {$k == 0}]]
 }
 feed "q2 collector" $q2c
+
+# each cascode base: the via stack from metal1 to topmetal1 (about 6 um high, 1.2 um square), a
+# topmetal1 strap, 3 um wide, 11 um to the near plates, and the return on the bank's metal5
+# bottom plate, 23.2 um wide, 11.6 um from the near plates to the pin by the far ones, which
+# half of the current takes; the plates' own feeds are in the kit's cap_rfcmim model
+feed "cascode base" [list [list 6.0 1.2 1.2 1.0 1] [list 11.0 3.0 $tm1 1.0 1] [list 11.6 23.2 $m5 0.5 1]]
+
+# dc resistance of a path of {squares sheet_mohm cuts cut_ohm} pieces, in ohm
+proc ohms {name pieces} {
+    set total 0.0
+    foreach piece $pieces {
+        lassign $piece squares sheet cuts cut
+        set total [expr {$total + $squares * $sheet * 1e-3 + ($cuts > 0 ? $cut / $cuts : 0.0)}]
+    }
+    puts [format "%-16s %6.3f ohm" $name $total]
+}
+
+# the replica's return, from the ballast ends to the erep pin at typical sheet resistance: each
+# half's metal3 and metal4 strips, 5 um wide, in parallel (44 mohm a square), 58 um from the far
+# unit to the spine and taken at half that for six units along it, then the spine on metal4 and
+# metal5, 4 um wide, 35 um to the pin, the two halves in parallel; via cuts of 9 ohm in arrays of
+# a hundred or more are left out
+ohms "replica return" [list [list [expr {29.0 / 5.0 / 2.0}] 44 0 0] [list [expr {35.0 / 4.0 / 2.0}] 44 0 0]]
+
+# rsense's foot: its metal1 pin, about one square, to the edge of the drawing
+ohms "rsense foot" [list [list 1.0 110 0 0]]

@@ -6,6 +6,7 @@
 .include match_mid.spice
 .include match_out.spice
 .include e_return.spice
+.include wiring.spice
 
 .subckt gurwave_analog rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2
 + code_out1 code_out0 vcc vddl vref vss clk_int rst_n cmp code5 code4 code3 code2 code1 code0
@@ -17,7 +18,10 @@ Xcoupler rf_in iso vss vss vss coupler
 
 * rf path
 Xmatch_in iso b1 vb vss match_in
-Xcore b1 e1 c1 b2 e2 c2 vb erep rep_c sense vcc vss lna_core
+Xcore b1 e1 c1 b2 e2 c2 vb erep rep_c sense vcc vss q1_collector qc1_emitter q2_collector
++ qc2_emitter cas1_return cas2_return casr_return sense_return lna_core
+Xwiring q1_collector qc1_emitter q2_collector qc2_emitter cas1_return cas2_return casr_return
++ sense_return vss core_wiring
 Xmatch_mid c1 b2 vb vcc vss match_mid
 Xmatch_out c2 rf_out vcc vss match_out
 Xe_return e1 e2 erep vss e_return
@@ -25,7 +29,7 @@ Xe_return e1 e2 erep vss e_return
 * bias and trim
 Xmirror rep_c rep_c cal_en sense pbias vcc vddl vss sense_mirror
 Xbias code5 code4 code3 code2 code1 code0 cal_en vref vb gref gref pbias vcc vddl vss bias_dac
-Xdivider vref half vss vref_divider
+Xdivider vref half sense_return vss vref_divider
 Xcomparator sense half clk_int cmp vddl vss comparator
 
 * reset, clock and pins
