@@ -35,11 +35,11 @@ C {sg13g2_pr/rsil.sym} 20 -480 0 0 {name=RB1_1 w=0.5e-6 l=42.75e-6 model=rsil bo
 C {lab_pin.sym} 20 -510 0 1 {name=l5 sig_type=std_logic lab=q1_emitter_1}
 C {lab_pin.sym} 20 -450 0 1 {name=l6 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 80 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 120 -480 0 0 {name=CB1_1 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 120 -480 0 0 {name=CB1_1 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 90 -480 0 0 {name=lbn_CB1_1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -510 0 1 {name=l7 sig_type=std_logic lab=q1_emitter_1}
 C {lab_pin.sym} 120 -450 0 1 {name=l8 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 180 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 180 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -600 0 0 {name=Q1_2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 -630 0 1 {name=l9 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 280 -600 0 0 {name=l10 sig_type=std_logic lab=b1}
@@ -50,11 +50,11 @@ C {sg13g2_pr/rsil.sym} 320 -480 0 0 {name=RB1_2 w=0.5e-6 l=42.75e-6 model=rsil b
 C {lab_pin.sym} 320 -510 0 1 {name=l13 sig_type=std_logic lab=q1_emitter_2}
 C {lab_pin.sym} 320 -450 0 1 {name=l14 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 380 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 420 -480 0 0 {name=CB1_2 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 420 -480 0 0 {name=CB1_2 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 390 -480 0 0 {name=lbn_CB1_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -510 0 1 {name=l15 sig_type=std_logic lab=q1_emitter_2}
 C {lab_pin.sym} 420 -450 0 1 {name=l16 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 480 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 480 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 -600 0 0 {name=Q1_3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -630 0 1 {name=l17 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 580 -600 0 0 {name=l18 sig_type=std_logic lab=b1}
@@ -65,11 +65,11 @@ C {sg13g2_pr/rsil.sym} 620 -480 0 0 {name=RB1_3 w=0.5e-6 l=42.75e-6 model=rsil b
 C {lab_pin.sym} 620 -510 0 1 {name=l21 sig_type=std_logic lab=q1_emitter_3}
 C {lab_pin.sym} 620 -450 0 1 {name=l22 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 680 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 720 -480 0 0 {name=CB1_3 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 720 -480 0 0 {name=CB1_3 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 690 -480 0 0 {name=lbn_CB1_3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 -510 0 1 {name=l23 sig_type=std_logic lab=q1_emitter_3}
 C {lab_pin.sym} 720 -450 0 1 {name=l24 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 780 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 780 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 -600 0 0 {name=Q1_4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 -630 0 1 {name=l25 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 880 -600 0 0 {name=l26 sig_type=std_logic lab=b1}
@@ -80,11 +80,11 @@ C {sg13g2_pr/rsil.sym} 920 -480 0 0 {name=RB1_4 w=0.5e-6 l=42.75e-6 model=rsil b
 C {lab_pin.sym} 920 -510 0 1 {name=l29 sig_type=std_logic lab=q1_emitter_4}
 C {lab_pin.sym} 920 -450 0 1 {name=l30 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 980 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 1020 -480 0 0 {name=CB1_4 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 1020 -480 0 0 {name=CB1_4 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 990 -480 0 0 {name=lbn_CB1_4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -510 0 1 {name=l31 sig_type=std_logic lab=q1_emitter_4}
 C {lab_pin.sym} 1020 -450 0 1 {name=l32 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 1080 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 1080 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 -600 0 0 {name=Q1_5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 -630 0 1 {name=l33 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 1180 -600 0 0 {name=l34 sig_type=std_logic lab=b1}
@@ -95,11 +95,11 @@ C {sg13g2_pr/rsil.sym} 1220 -480 0 0 {name=RB1_5 w=0.5e-6 l=42.75e-6 model=rsil 
 C {lab_pin.sym} 1220 -510 0 1 {name=l37 sig_type=std_logic lab=q1_emitter_5}
 C {lab_pin.sym} 1220 -450 0 1 {name=l38 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 1280 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 1320 -480 0 0 {name=CB1_5 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 1320 -480 0 0 {name=CB1_5 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 1290 -480 0 0 {name=lbn_CB1_5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -510 0 1 {name=l39 sig_type=std_logic lab=q1_emitter_5}
 C {lab_pin.sym} 1320 -450 0 1 {name=l40 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 1380 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 1380 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 -600 0 0 {name=Q1_6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1520 -630 0 1 {name=l41 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 1480 -600 0 0 {name=l42 sig_type=std_logic lab=b1}
@@ -110,11 +110,11 @@ C {sg13g2_pr/rsil.sym} 1520 -480 0 0 {name=RB1_6 w=0.5e-6 l=42.75e-6 model=rsil 
 C {lab_pin.sym} 1520 -510 0 1 {name=l45 sig_type=std_logic lab=q1_emitter_6}
 C {lab_pin.sym} 1520 -450 0 1 {name=l46 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 1580 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 1620 -480 0 0 {name=CB1_6 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 1620 -480 0 0 {name=CB1_6 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 1590 -480 0 0 {name=lbn_CB1_6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 -510 0 1 {name=l47 sig_type=std_logic lab=q1_emitter_6}
 C {lab_pin.sym} 1620 -450 0 1 {name=l48 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 1680 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 1680 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 -600 0 0 {name=Q1_7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 -630 0 1 {name=l49 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 1780 -600 0 0 {name=l50 sig_type=std_logic lab=b1}
@@ -125,11 +125,11 @@ C {sg13g2_pr/rsil.sym} 1820 -480 0 0 {name=RB1_7 w=0.5e-6 l=42.75e-6 model=rsil 
 C {lab_pin.sym} 1820 -510 0 1 {name=l53 sig_type=std_logic lab=q1_emitter_7}
 C {lab_pin.sym} 1820 -450 0 1 {name=l54 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 1880 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 1920 -480 0 0 {name=CB1_7 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 1920 -480 0 0 {name=CB1_7 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 1890 -480 0 0 {name=lbn_CB1_7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 -510 0 1 {name=l55 sig_type=std_logic lab=q1_emitter_7}
 C {lab_pin.sym} 1920 -450 0 1 {name=l56 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 1980 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 1980 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 -600 0 0 {name=Q1_8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 -630 0 1 {name=l57 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 2080 -600 0 0 {name=l58 sig_type=std_logic lab=b1}
@@ -140,11 +140,11 @@ C {sg13g2_pr/rsil.sym} 2120 -480 0 0 {name=RB1_8 w=0.5e-6 l=42.75e-6 model=rsil 
 C {lab_pin.sym} 2120 -510 0 1 {name=l61 sig_type=std_logic lab=q1_emitter_8}
 C {lab_pin.sym} 2120 -450 0 1 {name=l62 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 2180 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 2220 -480 0 0 {name=CB1_8 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2220 -480 0 0 {name=CB1_8 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 2190 -480 0 0 {name=lbn_CB1_8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 -510 0 1 {name=l63 sig_type=std_logic lab=q1_emitter_8}
 C {lab_pin.sym} 2220 -450 0 1 {name=l64 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 2280 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 2280 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2400 -600 0 0 {name=Q1_9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2420 -630 0 1 {name=l65 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 2380 -600 0 0 {name=l66 sig_type=std_logic lab=b1}
@@ -155,11 +155,11 @@ C {sg13g2_pr/rsil.sym} 2420 -480 0 0 {name=RB1_9 w=0.5e-6 l=42.75e-6 model=rsil 
 C {lab_pin.sym} 2420 -510 0 1 {name=l69 sig_type=std_logic lab=q1_emitter_9}
 C {lab_pin.sym} 2420 -450 0 1 {name=l70 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 2480 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 2520 -480 0 0 {name=CB1_9 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2520 -480 0 0 {name=CB1_9 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 2490 -480 0 0 {name=lbn_CB1_9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 -510 0 1 {name=l71 sig_type=std_logic lab=q1_emitter_9}
 C {lab_pin.sym} 2520 -450 0 1 {name=l72 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 2580 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 2580 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2700 -600 0 0 {name=Q1_10 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2720 -630 0 1 {name=l73 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 2680 -600 0 0 {name=l74 sig_type=std_logic lab=b1}
@@ -170,11 +170,11 @@ C {sg13g2_pr/rsil.sym} 2720 -480 0 0 {name=RB1_10 w=0.5e-6 l=42.75e-6 model=rsil
 C {lab_pin.sym} 2720 -510 0 1 {name=l77 sig_type=std_logic lab=q1_emitter_10}
 C {lab_pin.sym} 2720 -450 0 1 {name=l78 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 2780 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 2820 -480 0 0 {name=CB1_10 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2820 -480 0 0 {name=CB1_10 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 2790 -480 0 0 {name=lbn_CB1_10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 -510 0 1 {name=l79 sig_type=std_logic lab=q1_emitter_10}
 C {lab_pin.sym} 2820 -450 0 1 {name=l80 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 2880 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 2880 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3000 -600 0 0 {name=Q1_11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3020 -630 0 1 {name=l81 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 2980 -600 0 0 {name=l82 sig_type=std_logic lab=b1}
@@ -185,11 +185,11 @@ C {sg13g2_pr/rsil.sym} 3020 -480 0 0 {name=RB1_11 w=0.5e-6 l=42.75e-6 model=rsil
 C {lab_pin.sym} 3020 -510 0 1 {name=l85 sig_type=std_logic lab=q1_emitter_11}
 C {lab_pin.sym} 3020 -450 0 1 {name=l86 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 3080 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 3120 -480 0 0 {name=CB1_11 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 3120 -480 0 0 {name=CB1_11 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 3090 -480 0 0 {name=lbn_CB1_11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 -510 0 1 {name=l87 sig_type=std_logic lab=q1_emitter_11}
 C {lab_pin.sym} 3120 -450 0 1 {name=l88 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 3180 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 3180 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3300 -600 0 0 {name=Q1_12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3320 -630 0 1 {name=l89 sig_type=std_logic lab=q1_collector}
 C {lab_pin.sym} 3280 -600 0 0 {name=l90 sig_type=std_logic lab=b1}
@@ -200,11 +200,11 @@ C {sg13g2_pr/rsil.sym} 3320 -480 0 0 {name=RB1_12 w=0.5e-6 l=42.75e-6 model=rsil
 C {lab_pin.sym} 3320 -510 0 1 {name=l93 sig_type=std_logic lab=q1_emitter_12}
 C {lab_pin.sym} 3320 -450 0 1 {name=l94 sig_type=std_logic lab=e1}
 T {600 ohm, 200 mV ballast at 0.33 mA, narrow for low substrate c} 3380 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 3420 -480 0 0 {name=CB1_12 model=cap_rfcmim w=20.0e-6 l=20.0e-6 wfeed=3.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 3420 -480 0 0 {name=CB1_12 model=cap_rfcmim w=20.0e-6 l=7.5e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 3390 -480 0 0 {name=lbn_CB1_12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3420 -510 0 1 {name=l95 sig_type=std_logic lab=q1_emitter_12}
 C {lab_pin.sym} 3420 -450 0 1 {name=l96 sig_type=std_logic lab=e1}
-T {603 fF, series resonant near 48 GHz, so about 6 pH in each emitter in band} 3480 -490 0 0 0.2 0.2 {}
+T {0.24 pF, series resonant near 85 GHz, short so that its plate adds little capacitance to e1} 3480 -490 0 0 0.2 0.2 {}
 T {replica units} 0 -260 0 0 0.2 0.2 {}
 T {no bypass caps, the replica carries no signal, and bypassed emitters would put negative input resistance on vb} 0 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=QR_1 model=npn13G2 spiceprefix=X Nx=1}
@@ -342,10 +342,18 @@ C {lab_pin.sym} 320 400 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {as qc1, so the replica vce follows q1} 360 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=QC2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 620 370 0 1 {name=l177 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 580 400 0 0 {name=l178 sig_type=std_logic lab=cas2}
+C {lab_pin.sym} 580 400 0 0 {name=l178 sig_type=std_logic lab=qc2_base}
 C {lab_pin.sym} 620 430 0 1 {name=l179 sig_type=std_logic lab=qc2_emitter}
 C {lab_pin.sym} 620 400 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {nx=4, 2.25 mA} 660 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 520 0 0 {name=RB_QC2 w=1.0e-6 l=3.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 490 0 1 {name=l400 sig_type=std_logic lab=qc2_base}
+C {lab_pin.sym} 600 550 0 1 {name=l401 sig_type=std_logic lab=cas2}
+T {30 ohm in series, so that k stays above 1 near 116 GHz with the wiring estimates doubled} 660 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 640 0 0 {name=RRET_QC2 w=2.0e-6 l=7.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 610 0 1 {name=l402 sig_type=std_logic lab=cas2_plate}
+C {lab_pin.sym} 600 670 0 1 {name=l403 sig_type=std_logic lab=cas2_return}
+T {30 ohm, damps qc2's decoupling above its resonance} 660 630 0 0 0.2 0.2 {}
 T {q2 units} 0 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 700 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 670 0 1 {name=l181 sig_type=std_logic lab=q2_collector}
@@ -361,7 +369,7 @@ C {sg13g2_pr/cap_rfcmim.sym} 120 820 0 0 {name=CB2_1 model=cap_rfcmim w=20.0e-6 
 C {lab_pin.sym} 90 820 0 0 {name=lbn_CB2_1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 790 0 1 {name=l187 sig_type=std_logic lab=q2_emitter_1}
 C {lab_pin.sym} 120 850 0 1 {name=l188 sig_type=std_logic lab=e2}
-T {603 fF bypass, as q1} 180 810 0 0 0.2 0.2 {}
+T {603 fF bypass, series resonant near 48 GHz} 180 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 700 0 0 {name=Q2_2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 670 0 1 {name=l189 sig_type=std_logic lab=q2_collector}
 C {lab_pin.sym} 280 700 0 0 {name=l190 sig_type=std_logic lab=b2}
@@ -376,7 +384,7 @@ C {sg13g2_pr/cap_rfcmim.sym} 420 820 0 0 {name=CB2_2 model=cap_rfcmim w=20.0e-6 
 C {lab_pin.sym} 390 820 0 0 {name=lbn_CB2_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 790 0 1 {name=l195 sig_type=std_logic lab=q2_emitter_2}
 C {lab_pin.sym} 420 850 0 1 {name=l196 sig_type=std_logic lab=e2}
-T {603 fF bypass, as q1} 480 810 0 0 0.2 0.2 {}
+T {603 fF bypass, series resonant near 48 GHz} 480 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 700 0 0 {name=Q2_3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 670 0 1 {name=l197 sig_type=std_logic lab=q2_collector}
 C {lab_pin.sym} 580 700 0 0 {name=l198 sig_type=std_logic lab=b2}
@@ -391,7 +399,7 @@ C {sg13g2_pr/cap_rfcmim.sym} 720 820 0 0 {name=CB2_3 model=cap_rfcmim w=20.0e-6 
 C {lab_pin.sym} 690 820 0 0 {name=lbn_CB2_3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 790 0 1 {name=l203 sig_type=std_logic lab=q2_emitter_3}
 C {lab_pin.sym} 720 850 0 1 {name=l204 sig_type=std_logic lab=e2}
-T {603 fF bypass, as q1} 780 810 0 0 0.2 0.2 {}
+T {603 fF bypass, series resonant near 48 GHz} 780 810 0 0 0.2 0.2 {}
 T {cascode base bias} 0 960 0 0 0.2 0.2 {}
 T {the base sits at vcc/2 plus about one vbe of the stack, so it falls 1 mV/K with q1's vbe. that keeps q1's vce above 0.6 V when cold and the replica cascode's vce above 0.6 V when hot, with rep_c at vcc - 0.35 V and vcc down to 1.8 V} 0 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 20 1100 0 0 {name=RD1 w=1.0e-6 l=125.71e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -451,19 +459,19 @@ C {lab_pin.sym} 20 1930 0 1 {name=l315 sig_type=std_logic lab=cas2}
 T {100 ohm, 2 mV of base current, isolates the line} 80 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_rfcmim.sym} 320 1900 0 0 {name=CDQC2_1 model=cap_rfcmim w=10.0e-6 l=10.0e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 320 1870 0 1 {name=l316 sig_type=std_logic lab=cas2}
-C {lab_pin.sym} 320 1930 0 1 {name=l317 sig_type=std_logic lab=cas2_return}
+C {lab_pin.sym} 320 1930 0 1 {name=l317 sig_type=std_logic lab=cas2_plate}
 C {lab_pin.sym} 290 1900 0 0 {name=l318 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_rfcmim.sym} 520 1900 0 0 {name=CDQC2_2 model=cap_rfcmim w=10.0e-6 l=10.0e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 520 1870 0 1 {name=l319 sig_type=std_logic lab=cas2}
-C {lab_pin.sym} 520 1930 0 1 {name=l320 sig_type=std_logic lab=cas2_return}
+C {lab_pin.sym} 520 1930 0 1 {name=l320 sig_type=std_logic lab=cas2_plate}
 C {lab_pin.sym} 490 1900 0 0 {name=l321 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_rfcmim.sym} 720 1900 0 0 {name=CDQC2_3 model=cap_rfcmim w=10.0e-6 l=10.0e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 720 1870 0 1 {name=l322 sig_type=std_logic lab=cas2}
-C {lab_pin.sym} 720 1930 0 1 {name=l323 sig_type=std_logic lab=cas2_return}
+C {lab_pin.sym} 720 1930 0 1 {name=l323 sig_type=std_logic lab=cas2_plate}
 C {lab_pin.sym} 690 1900 0 0 {name=l324 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_rfcmim.sym} 920 1900 0 0 {name=CDQC2_4 model=cap_rfcmim w=10.0e-6 l=10.0e-6 wfeed=3.0e-6 spiceprefix=X}
 C {lab_pin.sym} 920 1870 0 1 {name=l325 sig_type=std_logic lab=cas2}
-C {lab_pin.sym} 920 1930 0 1 {name=l326 sig_type=std_logic lab=cas2_return}
+C {lab_pin.sym} 920 1930 0 1 {name=l326 sig_type=std_logic lab=cas2_plate}
 C {lab_pin.sym} 890 1900 0 0 {name=l327 sig_type=std_logic lab=vss}
 T {0.15 pF units, resonant near 110 GHz, so four in parallel stay capacitive across the band} 1100 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 20 2150 0 0 {name=RISO_QCR w=1.0e-6 l=13.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}

@@ -5,7 +5,7 @@
 set unit {
     count 12
     ballast_w 0.5 ballast_l 42.75 ballast_segments 3
-    bypass_w 20.0 bypass_l 20.0
+    bypass_w 20.0 bypass_l 7.5
 }
 set stage2 {
     count 3
@@ -17,9 +17,12 @@ set rsense {w 2.0 l 42.15}
 set cascode_bias {w 1.0 top_l 125.71 bottom_l 164.29 segment_l 42.0 diode_nx 8}
 # one 40 um square cap_cmim, drawn as four in parallel
 set bias_cap {w 20.0 l 20.0 count 4}
-# each cascode base: four 10 um cap_rfcmim, and 100 ohm from the shared bias line
+# each cascode base: four 10 um cap_rfcmim, and 100 ohm from the shared bias line; qc2's base
+# also takes 30 ohm in series and returns its plates through 30 ohm, without which k fell below 1
+# near 116 GHz with the wiring estimates doubled
 set base_cap {w 10.0 pitch 11.6}
 set base_riso {w 1.0 l 13.0}
+set base_rb {30 {1.0 3.0} 30r {2.0 7.3}}
 # pwell block beyond an rf mim, as the kit's own cap_rfcmim draws it; the second stage's tiles
 # leave room for 2 um only, 1.21 um (npnG2.d) short of its transistors
 set rf_margin 3.0
@@ -253,9 +256,11 @@ proc bus {ys x0 x1 bus_x layer {half 0.2} {spine 0.4}} {
     rect $layer [expr {$bus_x - $spine}] [expr {$low - 0.3}] [expr {$bus_x + $spine}] [expr {$high + 0.3}]
 }
 
-# the replica's emitter return: its metal2 lines backed by metal3 and metal4 strips outward, and a
-# spine on metal4 and metal5 with the pin, so that its drop stays near that of q1's plane
-set erep_spine {left -8.6 right -4.6 strip 5.0}
+# the replica's emitter return: its metal2 lines backed by metal3 strips outward, and a spine on
+# metal4 and metal5 beside the array with the pin, so that its drop stays near that of q1's plane.
+# the strips stay off metal4, since under the bypass caps' plates every femtofarad on erep lies
+# across q1's emitter node
+set erep_spine {left -8.6 right -4.6 strip 3.0}
 proc erep_return {ys x1} {
     dict with ::erep_spine {}
     set centre [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
@@ -266,9 +271,8 @@ proc erep_return {ys x1} {
         set outer [expr {$y + $out * ($strip - 0.35)}]
         rect metal2 $left [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
         rect metal3 $left $inner $x1 $outer
-        rect metal4 $left $inner $x1 $outer
         rect via2 [expr {$left + 0.3}] [expr {$inner + $out * 0.05}] [expr {$x1 - 0.3}] [expr {$y + $out * 0.45}]
-        rect via3 [expr {$left + 0.3}] [expr {$inner + $out * 0.3}] [expr {$x1 - 0.3}] [expr {$outer - $out * 0.3}]
+        rect via3 [expr {$left + 0.3}] [expr {$inner + $out * 0.3}] [expr {$right - 0.3}] [expr {$outer - $out * 0.3}]
         set reach [expr {max($reach, abs($outer - $centre))}]
     }
     rect metal4 $left [expr {$centre - $reach}] $right [expr {$centre + $reach}]
@@ -280,7 +284,7 @@ proc erep_return {ys x1} {
 # it; a line_net of its own ends short of the emitter strip, so that the two are pins that the
 # wiring model outside joins. base and collector are taken out on the other side, and beyond
 # them sits the base's own decoupling, fed from above through riso
-proc cascode {x y nx side emitter_x line_net emitter_net collector_net return_net {strap 1}} {
+proc cascode {x y nx side emitter_x line_net emitter_net collector_net return_net {strap 1} {base_r 0} {return_r 0}} {
     set span [expr {($nx - 1) * 1.85}]
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     if {$nx == 1} {
@@ -319,9 +323,22 @@ proc cascode {x y nx side emitter_x line_net emitter_net collector_net return_ne
     stack $collector_x [expr {$y + 1.15}] 1 3
     pin $collector_net metal3 [expr {$collector_x - 0.4}] [expr {$y + 0.75}] [expr {$collector_x + 0.4}] [expr {$y + 1.55}]
 
-    # base to topmetal1 on wide vias, since a single cut is 9 ohm
-    around metal1 $base_x $base_y 0.7
-    stack $base_x $base_y 1 6 0.6
+    # base to topmetal1 on wide vias, since a single cut is 9 ohm; a series base resistor, where
+    # one is given, hangs below the base and its lower end is the decoupled node
+    set plate_y $base_y
+    if {$base_r > 0} {
+        lassign [dict get $::base_rb $base_r] rb_w rb_l
+        set rb_x [expr {$base_x + $side * 1.0}]
+        set plate_y [expr {$base_y - $rb_l - 0.4}]
+        rect metal1 $base_x [expr {$base_y - 0.25}] $rb_x [expr {$base_y + 0.25}]
+        resistor $rb_x [expr {$base_y - $rb_l / 2.0 - 0.2}] $rb_w $rb_l
+        around metal1 $rb_x $plate_y 0.7
+        stack $rb_x $plate_y 1 6 0.6
+        rect metal6 $base_x [expr {$plate_y - 0.6}] $rb_x [expr {$plate_y + 0.6}]
+    } else {
+        around metal1 $base_x $base_y 0.7
+        stack $base_x $base_y 1 6 0.6
+    }
 
     # decoupling: four units, their bottom plates the return pin
     set unit [dict get $::base_cap w]
@@ -338,7 +355,21 @@ proc cascode {x y nx side emitter_x line_net emitter_net collector_net return_ne
     set plate [expr {$unit / 2.0 + 0.6}]
     set top [expr {$unit / 2.0 - 0.2}]
     rect metal5 [expr {$near_x - $side * $plate}] [expr {$y - $pitch / 2.0 - $plate}] [expr {$far_x + $side * $plate}] [expr {$y + $pitch / 2.0 + $plate}]
-    pin $return_net metal5 [expr {$far_x - 1.0}] [expr {$y - 1.0}] [expr {$far_x + 1.0}] [expr {$y + 1.0}]
+    set outer [expr {$far_x + $side * ($unit / 2.0 + $margin)}]
+    if {$return_r > 0} {
+        # the plates return through a resistor beyond the bank, which damps the decoupling
+        lassign [dict get $::base_rb $return_r] rr_w rr_l
+        set rr_x [expr {$outer + $side * ($rr_w / 2.0 + 1.0)}]
+        set rr_top [expr {$y + $rr_l / 2.0 + 0.2}]
+        resistor $rr_x $y $rr_w $rr_l
+        stack $rr_x $rr_top 1 5 0.45
+        rect metal5 [expr {$far_x + $side * $plate}] [expr {$rr_top - 1.0}] [expr {$rr_x + $side * 0.55}] [expr {$rr_top + 1.0}]
+        set rr_bottom [expr {$y - $rr_l / 2.0 - 0.2}]
+        pin $return_net metal1 [expr {$rr_x - $rr_w / 2.0}] [expr {$rr_bottom - 1.5}] [expr {$rr_x + $rr_w / 2.0}] [expr {$rr_bottom + 0.25}]
+        set outer [expr {$rr_x + $side * ($rr_w / 2.0 + 1.0)}]
+    } else {
+        pin $return_net metal5 [expr {$far_x - 1.0}] [expr {$y - 1.0}] [expr {$far_x + 1.0}] [expr {$y + 1.0}]
+    }
     # the plates joined on topmetal2, since topmetal1 between them would come within 0.6 um of a
     # mim (MIM.e); the base reaches the lower near plate on topmetal1
     rect metal7 [expr {$near_x - $side * $top}] [expr {$y - $pitch / 2.0 - $top}] [expr {$far_x + $side * $top}] [expr {$y + $pitch / 2.0 + $top}]
@@ -347,7 +378,7 @@ proc cascode {x y nx side emitter_x line_net emitter_net collector_net return_ne
             around via6 $bx $by [expr {$top - 1.0}]
         }
     }
-    set strap_y [expr {$y - 3.3}]
+    set strap_y [expr {min($y - 3.3, $plate_y)}]
     rect metal6 [expr {$base_x - $side * 1.0}] [expr {$strap_y - 1.5}] $near_x [expr {$strap_y + 1.5}]
     rect metal6 [expr {$base_x - 1.0}] $strap_y [expr {$base_x + 1.0}] [expr {$base_y + 0.6}]
 
@@ -361,7 +392,6 @@ proc cascode {x y nx side emitter_x line_net emitter_net collector_net return_ne
     set high_end [expr {$low_end + $riso_l + 0.4}]
     around via1 $base_x $high_end 0.3
 
-    set outer [expr {$far_x + $side * ($unit / 2.0 + $margin)}]
     return [dict create base_x $base_x low [expr {$y - 1.5}] high [expr {$y + 1.5}] riso_top $high_end outer $outer]
 }
 
@@ -436,9 +466,9 @@ proc stage1_unit {cx cy side u kind emitter sizes lines cap} {
 
         lassign $cap cap_u cap_v far
         set half [dict get $::stage1 strap_half]
-        set limit [expr {10.0 - 0.2 - $half - 0.3}]
+        set limit [expr {[dict get $sizes bypass_w] / 2.0 - 0.2 - $half - 0.3}]
         set strap_u [expr {min(max($u, $cap_u - $limit), $cap_u + $limit)}]
-        set edge [expr {$cap_v - 10.0}]
+        set edge [expr {$cap_v - [dict get $sizes bypass_l] / 2.0}]
         around metal6 $x $y $half
         if {$far} {
             around via6 $x $y 1.0
@@ -456,9 +486,9 @@ proc stage1_unit {cx cy side u kind emitter sizes lines cap} {
         urect metal3 [expr {$u - 0.3}] [expr {$jog - 0.3}] [expr {$u + $first + 0.3}] [expr {$jog + 0.3}]
         urect metal3 [expr {$u + $first - 0.3}] [expr {$jog - 0.3}] [expr {$u + $first + 0.3}] $near
         stack [at_x [expr {$u + $first}]] [at_y $near] 1 3 0.45
-        stack $fx $fy 1 4 0.45
+        stack $fx $fy 1 3 0.45
         rect metal2 [expr {$fx - 0.25}] $fy [expr {$fx + 0.25}] [at_y [dict get $lines erep]]
-        rect metal4 [expr {$fx - 0.45}] $fy [expr {$fx + 0.45}] [at_y [dict get $lines erep]]
+        rect metal3 [expr {$fx - 0.45}] $fy [expr {$fx + 0.45}] [at_y [dict get $lines erep]]
         set label_layer metal3
     }
 
@@ -475,8 +505,11 @@ proc stage1_block {x0 y0 sizes} {
     set cap_pitch [dict get $::stage1 cap_pitch]
     set cap_near [dict get $::stage1 cap_near]
     set columns [expr {[dict get $sizes count] / 2}]
-    set half_w [expr {$cap_pitch + 10.6}]
-    set half_h [expr {$cap_near + $cap_pitch + 20.6}]
+    set cap_w [dict get $sizes bypass_w]
+    set cap_l [dict get $sizes bypass_l]
+    set row_pitch [expr {$cap_l + 1.4}]
+    set half_w [expr {$cap_pitch + $cap_w / 2.0 + 0.6}]
+    set half_h [expr {$cap_near + $row_pitch + $cap_l + 0.6}]
     set cx [expr {$x0 + $half_w}]
     set cy [expr {$y0 + $half_h}]
 
@@ -495,7 +528,7 @@ proc stage1_block {x0 y0 sizes} {
             set pair [expr {$c / 2}]
             set cap_u [expr {($pair - 1) * $cap_pitch}]
             set far [expr {abs($u - $cap_u) < $pitch / 2.0 || $c == $columns / 2}]
-            set cap_v [expr {$cap_near + 10.0 + ($far ? $cap_pitch : 0.0)}]
+            set cap_v [expr {$cap_near + $cap_l / 2.0 + ($far ? $row_pitch : 0.0)}]
             incr serial
             stage1_unit $cx $cy $side $u q1 q1_emitter_$serial $sizes $lines [list $cap_u $cap_v $far]
             stage1_unit $cx $cy $side $u replica replica_emitter_$serial $sizes $lines {}
@@ -551,9 +584,9 @@ set right2 [dict get $q2 right]
 set middle2 [dict get $q2 channel]
 rect metal2 [expr {$x0 - 2.0}] [expr {$middle2 - 0.2}] [expr {$right2 - $tile_w / 2.0 + 0.8}] [expr {$middle2 + 0.2}]
 pin b2 metal2 [expr {$x0 - 2.0}] [expr {$middle2 - 0.2}] [expr {$x0 - 1.2}] [expr {$middle2 + 0.2}]
-bus [dict get $q2 near] [expr {$x0 + 0.3}] [expr {$right2 + 3.1}] [expr {$right2 + 2.6}] metal3
+bus [dict get $q2 near] [expr {$x0 + 0.3}] [expr {$right2 + 3.6}] [expr {$right2 + 2.6}] metal3 0.6 1.0
 set nx [dict get $cascode_nx qc2]
-set qc2 [cascode [expr {$right2 + 7.0}] $middle2 $nx 1 [expr {$right2 + 2.6}] q2_collector qc2_emitter c2 cas2_return]
+set qc2 [cascode [expr {$right2 + 7.0}] $middle2 $nx 1 [expr {$right2 + 2.6}] q2_collector qc2_emitter c2 cas2_return 1 30 30r]
 
 # cascode bias line over the top, to each base's riso; the replica cascode's riso and the bias
 # stack meet it on a hub beyond that cascode's decoupling

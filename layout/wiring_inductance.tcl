@@ -62,17 +62,17 @@ set b1_w 1.0
 
 # each unit's feed to its bypass: the via stack from metal2 up to topmetal1 (about 5 um high,
 # 2 um square); the inner unit of each pair then takes a topmetal1 strap, 3 um wide, 19.1 um to its
-# cap in the near row, the outer one a topmetal2 strap, 3 um wide, 43.5 um over the near row to its
-# cap in the far row; then the metal5 plane, 64 um wide, 31 um from the near row's caps to e1 at
-# the band's middle and 21.4 um more to the far row's. the caps sit beyond the replica rows,
+# cap in the near row, the outer one a topmetal2 strap, 3 um wide, 31 um over the near row to its
+# cap in the far row; then the metal5 plane, 64 um wide, 24.8 um from the near row's caps to e1 at
+# the band's middle and 8.9 um more to the far row's. the caps sit beyond the replica rows,
 # because an rf mim's pwell block may not cover a transistor
 set q1_emitter {}
 for {set k 0} {$k < 6} {incr k} {
     lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] 0] [list 19.1 3.0 $tm1 [expr {1 / 12.0}] 0]
-    lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] [expr {$k == 0}]] [list 43.5 3.0 $tm2 [expr {1 / 12.0}] [expr {$k == 0}]]
+    lappend q1_emitter [list 5.0 2.0 2.0 [expr {1 / 12.0}] [expr {$k == 0}]] [list 31.0 3.0 $tm2 [expr {1 / 12.0}] [expr {$k == 0}]]
 }
 foreach half {0 1} {
-    lappend q1_emitter [list 31.0 64.0 $m5 0.5 [expr {$half == 0}]] [list 21.4 64.0 $m5 0.25 [expr {$half == 0}]]
+    lappend q1_emitter [list 24.8 64.0 $m5 0.5 [expr {$half == 0}]] [list 8.9 64.0 $m5 0.25 [expr {$half == 0}]]
 }
 feed "q1 emitter" $q1_emitter
 
@@ -119,9 +119,9 @@ feed "q2 emitter" $q2_emitter
 feed "q2 base" [list [list 12.1 0.4 $m2 1.0 1] [list 22.0 0.4 $m2 [expr {1 / 3.0}] 1] \
     [list 3.9 0.4 $m1 [expr {1 / 3.0}] 1] [list 3.9 0.4 $m1 [expr {1 / 3.0}] 0] [list 3.9 0.4 $m1 [expr {1 / 3.0}] 0]]
 
-# q2_collector: the strap from qc2, the metal3 bus to the two rows' lines, and the lines
-set q2c [list [list 4.0 1.0 $m3 1.0 1] [list 8.7 1.0 $m3 [expr {2 / 3.0}] 0] [list 11.9 1.0 $m3 [expr {1 / 3.0}] 1]]
-lappend q2c [list 14.1 0.4 $m2 [expr {2 / 3.0}] 0] [list 22.0 0.4 $m2 [expr {1 / 3.0}] 0] [list 36.1 0.4 $m2 [expr {1 / 3.0}] 1]
+# q2_collector: the strap from qc2, the metal3 bus, 2 um wide, to the two rows' lines, 1.2 um wide, and the lines
+set q2c [list [list 4.0 1.0 $m3 1.0 1] [list 8.7 2.0 $m3 [expr {2 / 3.0}] 0] [list 11.9 2.0 $m3 [expr {1 / 3.0}] 1]]
+lappend q2c [list 14.1 1.2 $m2 [expr {2 / 3.0}] 0] [list 22.0 1.2 $m2 [expr {1 / 3.0}] 0] [list 36.1 1.2 $m2 [expr {1 / 3.0}] 1]
 for {set k 0} {$k < 3} {incr k} {
     lappend q2c [list 3.9 0.4 $m1 [expr {1 / 3.0}] [expr {$k == 0}]]
 }

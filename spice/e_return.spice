@@ -2,13 +2,20 @@
 
 .subckt e_return e1 e2 erep vss
 
-* q1 degeneration, 13 ph and 2.5 ph of the drawn emitter plane
-X1 e1 vss ind_q15 l=15.5p
+* q1 degeneration, 4 ph and the drawn emitter wiring
+* the bypass caps' bottom plates and the unit emitters hold about 200 ff from
+* e1 to ground, which resonates with the degeneration above the band; 4 ph
+* keeps that resonance clear of 120 ghz with the wiring estimate doubled
+X1 e1 e1_return ind_q15 l=4p
+Xw1 e1_return vss wire l=3.8p r=0.03
 
-* q2 degeneration, 13 ph and 4.4 ph of the drawn emitter wiring
-X2 e2 vss ind_q15 l=17.4p
+* q2 degeneration, 13 ph and the drawn emitter wiring
+X2 e2 e2_return ind_q15 l=13p
+Xw2 e2_return vss wire l=4.4p r=0.05
 
-* replica return, the same model as q1's so its dc drop matches
-X3 erep vss ind_q15 l=15.5p
+* replica return, the same model as q1's so that its dc drop matches, and
+* its drawn strips and spine
+X3 erep erep_return ind_q15 l=4p
+Xw3 erep_return vss wire l=13.3p r=0.32
 
 .ends e_return

@@ -12,8 +12,8 @@ XC1 iso b1_match cap_cmim w=18.204u l=18.204u
 * because the noise figure rises across the band
 X1 b1_match vb ind_q15 l=110p
 
-* base wiring of the drawn core, 7.2 ph lumped
-X2 b1_match b1 ind_q15 l=7.2p
+* base wiring of the drawn core
+X2 b1_match b1 wire l=7.2p r=0.1
 
 * vb decoupling, 5 pf
 * the bias dac feeds vb through its own rc, so this cap also sets that

@@ -15,8 +15,8 @@ XC2 c1 b2_match cap_cmim w=5.720u l=5.720u
 X2 b2_match b2_return ind_q15 l=390p
 XC3 b2_return vss cap_cmim w=36.462u l=36.462u
 
-* base wiring of the drawn core, 14.3 ph lumped
-X3 b2_match b2 ind_q15 l=14.3p
+* base wiring of the drawn core
+X3 b2_match b2 wire l=14.3p r=0.2
 
 * isolation from vb, 500 ohm
 * the second stage's base return must not share vb's decoupling with q1,
