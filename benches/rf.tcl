@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/rf.tcl sparam|noise|esd, from the project's root under signoff
+# usage: tclsh benches/rf.tcl sparam|noise|esd ?doubled?, from the project's root under signoff
 
 source [file join [file dirname [info script]] .. scripts post.tcl]
 
@@ -140,7 +140,8 @@ wrdata esd.dat v(xa.b1) v(rf_in) v(source)
     }
 }
 
-proc rf::deck {bench} {
+# a doubled deck takes every wiring estimate of the drawn core twice
+proc rf::deck {bench {doubled 0}} {
     variable root
     lassign [analysis $bench] elements commands
     return [join [list \
@@ -148,6 +149,7 @@ proc rf::deck {bench} {
         ".include [setting SIGNOFF_HEADER]" \
         ".include [setting SIGNOFF_NETLIST]" \
         ".include $root/spice/gurwave_analog.spice" \
+        [expr {$doubled ? ".param wiring_scale=2" : ""}] \
         [fixture] $elements \
         ".control" "set wr_singlescale" "set wr_vecnames" [search] [headroom] $commands ".endc" ".end"] "\n"]
 }
@@ -199,9 +201,12 @@ proc rf::printed {output name} {
     return $value
 }
 
-proc rf::main {bench} {
+proc rf::main {bench {variant {}}} {
+    if {$variant ni {{} doubled}} {
+        error "no variant $variant of the rf benches"
+    }
     set post::folder [setting SIGNOFF_DIR]
-    set output [simulate $bench [deck $bench]]
+    set output [simulate $bench [deck $bench [expr {$variant eq "doubled"}]]]
     measure::report code [printed $output code]
     measure::report dac_node_v [printed $output dac_node_v]
     foreach name {q1_vce_v q1_vbc_v q1_ballast_v replica_ballast_v qc1_vce_v qc2_vce_v replica_cascode_vce_v cascode_bias_v} {
@@ -212,11 +217,11 @@ proc rf::main {bench} {
 
 # the cal bench sources this file for rf::search, so run only when called
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/rf.tcl sparam|noise|esd"
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh benches/rf.tcl sparam|noise|esd ?doubled?"
         exit 2
     }
-    if {[catch {rf::main [lindex $argv 0]} message]} {
+    if {[catch {rf::main {*}$argv} message]} {
         puts stderr $message
         exit 1
     }

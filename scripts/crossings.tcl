@@ -2,8 +2,9 @@
 # usage: tclsh scripts/crossings.tcl RECORD [--record-only] [BENCH ...]
 #
 # Runs each block's shortest bench at the crossing corners of
-# crossings/gurwave_crossings.toml, and the supply crossing at the lock's
-# three corners, then writes RECORD. The benches run side by side, one
+# crossings/gurwave_crossings.toml, and the supply crossing and the rf bench
+# with doubled wiring estimates at the lock's three corners, then writes
+# RECORD. The benches run side by side, one
 # process each, and every bench takes its corners one after the other, so
 # that no two runs share a bench's folder.
 
@@ -17,8 +18,12 @@ namespace eval crossings {
         slow_devices_fast_passives -40
         fast_devices_slow_passives 85
     }
-    variable benches {sparam noise esd refloop por cal coupler supply}
-    variable supply_corners {tt slow fast}
+    variable benches {sparam noise esd refloop por cal coupler supply sparam_doubled}
+    # benches run at the lock's three corners, at all their temperatures, and
+    # those of them that also run at the crossings
+    variable lock_corners {tt slow fast}
+    variable lock_benches {supply sparam_doubled}
+    variable crossing_benches {sparam noise esd refloop por cal coupler supply}
     variable folder build/crossings
 }
 
@@ -69,7 +74,9 @@ proc crossings::read_run {bench corner} {
 proc crossings::main {record selected} {
     variable corners
     variable benches
-    variable supply_corners
+    variable lock_corners
+    variable lock_benches
+    variable crossing_benches
     variable folder
     set record_only [expr {[lindex $selected 0] eq "--record-only"}]
     if {$record_only} {
@@ -82,12 +89,14 @@ proc crossings::main {record selected} {
     set scripts {}
     foreach bench $benches {
         set runs {}
-        foreach {corner temperature} $corners {
-            lappend runs $bench $corner [list --at temp=$temperature]
-            lappend plan $bench $corner
+        if {$bench in $crossing_benches} {
+            foreach {corner temperature} $corners {
+                lappend runs $bench $corner [list --at temp=$temperature]
+                lappend plan $bench $corner
+            }
         }
-        if {$bench eq "supply"} {
-            foreach corner $supply_corners {
+        if {$bench in $lock_benches} {
+            foreach corner $lock_corners {
                 lappend runs $bench $corner {}
                 lappend plan $bench $corner
             }
@@ -117,7 +126,7 @@ proc crossings::main {record selected} {
     }
     set channel [open $record w]
     puts $channel "# Crossing runs\n"
-    puts $channel "Written by `make crossings` (tclsh scripts/crossings.tcl), a generated file. Each block's shortest bench is run once at the crossings of process, supply and temperature that the three sign-off corners leave out, with lna_core extracted from its drawing and the other blocks from their schematics. The supply crossing (bench supply) decides the trim at 1.75 V and 0.95 V, each reset threshold less its 50 mV tolerance, then runs the same code at 2.1 V and 1.26 V, at the lock's three corners and at the crossings. The corners are defined in crossings/gurwave_crossings.toml. A row that is missed or a bench that did not run is listed as such.\n"
+    puts $channel "Written by `make crossings` (tclsh scripts/crossings.tcl), a generated file. Each block's shortest bench is run once at the crossings of process, supply and temperature that the three sign-off corners leave out, with lna_core extracted from its drawing and the other blocks from their schematics. The supply crossing (bench supply) decides the trim at 1.75 V and 0.95 V, each reset threshold less its 50 mV tolerance, then runs the same code at 2.1 V and 1.26 V, at the lock's three corners and at the crossings. The rf bench with every wiring estimate of the drawn core doubled (bench sparam_doubled) runs at the lock's three corners, at -40, 27 and 85 C, and is judged on K from 1 to 120 GHz and S11 in band. The corners are defined in crossings/gurwave_crossings.toml. A row that is missed or a bench that did not run is listed as such.\n"
     set ended [records::ended $folder]
     if {$ended ne ""} {
         puts $channel "$ended\n"
