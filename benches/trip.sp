@@ -14,9 +14,13 @@ Rclk clk_s clk 50
 Vramp ramp 0 pwl(0 0.5925 300n 0.5925 2.7u 0.6045 5.1u 0.5925)
 XRsense ramp sense 0 rsil w=2e-6 l=42.15e-6 m=1 b=0
 
+* calib_done rises just after a clock edge, as from the logic, once both ramps
+* are over, and from then on only the logic's clock may run
+Vdone done 0 pwl(0 0 5.2102u 0 5.21025u {vddl})
+
 Xdivider vref half 0 vref_divider
-Xclock clk clk_int vddl 0 clock_buffer
-Xcomparator sense half clk_int cmp vddl 0 comparator
+Xclock clk done clk_int clk_cmp vddl 0 clock_buffer
+Xcomparator sense half clk_cmp cmp vddl 0 comparator
 Ccmp cmp 0 5f
 
 * decision threshold at half the logic rail
@@ -25,9 +29,17 @@ Rmid2 mid 0 100k
 
 .options method=gear reltol=1e-4
 .save v(ramp) v(half) v(cmp) v(mid)
+* nets of the sg13_lv devices, for the stress figure
+.save v(sense) v(clk_cmp) v(vddl) v(clk) v(done) v(clk_int)
++ v(xcomparator.inp_f) v(xcomparator.tail) v(xcomparator.x1) v(xcomparator.x2)
++ v(xcomparator.outp) v(xcomparator.outn) v(xcomparator.set) v(xcomparator.clear)
++ v(xcomparator.outb)
++ v(xclock.mid) v(xclock.nor_p)
 
 .control
-tran 0.1n 5.1u
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 5.5u
 meas tran half_v avg v(half) from=300n to=5.1u
 meas tran rising_at when v(cmp)=v(mid) cross=1 td=400n
 meas tran falling_at when v(cmp)=v(mid) cross=1 td=2.8u
@@ -40,5 +52,8 @@ if abs(falling_mv) > offset_max_mv
   let offset_max_mv = abs(falling_mv)
 end
 print rising_mv falling_mv offset_max_mv
+meas tran cmp_clock_after_done_v max v(clk_cmp) from=5.23u to=5.5u
+meas tran logic_clock_after_done_v max v(clk_int) from=5.23u to=5.5u
+wrdata stress.dat v(sense) v(half) v(clk_cmp) v(cmp) v(vddl) v(clk) v(done) v(clk_int) v(xcomparator.inp_f) v(xcomparator.tail) v(xcomparator.x1) v(xcomparator.x2) v(xcomparator.outp) v(xcomparator.outn) v(xcomparator.set) v(xcomparator.clear) v(xcomparator.outb) v(xclock.mid) v(xclock.nor_p)
 .endc
 .end

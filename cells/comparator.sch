@@ -11,51 +11,51 @@ C {iopin.sym} -400 -340 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=vddl}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vss}
 T {strongarm latch, evaluates while clk is high} -400 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.16p ad=1.16p ps=8.58u pd=8.58u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.145p ad=0.145p ps=1.58u pd=1.58u"}
 C {lab_pin.sym} 20 270 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 330 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l9 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 300 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {tail, wide for fast evaluation at 1.14 V} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.16p ad=1.16p ps=8.58u pd=8.58u"}
+T {tail, long: it sets the evaluation current, so the inputs turn on near threshold and do not kick x1 and x2 above vddl} 40 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M2 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.64p ad=4.64p ps=32.58u pd=32.58u"}
 C {lab_pin.sym} -180 170 0 1 {name=l11 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -180 230 0 1 {name=l12 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -220 200 0 0 {name=l13 sig_type=std_logic lab=inp_f}
 C {lab_pin.sym} -180 200 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.16p ad=1.16p ps=8.58u pd=8.58u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M3 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.64p ad=4.64p ps=32.58u pd=32.58u"}
 C {lab_pin.sym} 220 170 0 1 {name=l15 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 220 230 0 1 {name=l16 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 200 0 0 {name=l17 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 200 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {inputs, 4 um2 each for 3 mV offset sigma} 240 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {inputs, 16 um2 each for 1.4 mV of offset sigma from their threshold mismatch} 240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
 C {lab_pin.sym} -180 70 0 1 {name=l19 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -180 130 0 1 {name=l20 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -220 100 0 0 {name=l21 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -180 100 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
 C {lab_pin.sym} 220 70 0 1 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 220 130 0 1 {name=l24 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 180 100 0 0 {name=l25 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 220 100 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
 C {lab_pin.sym} -180 30 0 1 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -180 -30 0 1 {name=l28 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} -220 0 0 0 {name=l29 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -180 0 0 1 {name=l30 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
 C {lab_pin.sym} 220 30 0 1 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 220 -30 0 1 {name=l32 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 180 0 0 0 {name=l33 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 220 0 0 1 {name=l34 sig_type=std_logic lab=vddl}
-T {latch pair, minimum length for regeneration} 240 50 0 0 0.2 0.2 {}
+T {latch pairs, 1 um2 each, so their mismatch adds little to the offset} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
 C {lab_pin.sym} -380 30 0 1 {name=l35 sig_type=std_logic lab=outn}
@@ -106,56 +106,44 @@ C {lab_pin.sym} 720 70 0 1 {name=l63 sig_type=std_logic lab=clear}
 C {lab_pin.sym} 720 130 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 100 0 0 {name=l65 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 720 100 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {nor sr latch holds the decision while clk is low} 600 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {lab_pin.sym} 920 30 0 1 {name=l67 sig_type=std_logic lab=mid1}
-C {lab_pin.sym} 920 -30 0 1 {name=l68 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 880 0 0 0 {name=l69 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 920 0 0 1 {name=l70 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {lab_pin.sym} 920 130 0 1 {name=l71 sig_type=std_logic lab=out}
-C {lab_pin.sym} 920 70 0 1 {name=l72 sig_type=std_logic lab=mid1}
-C {lab_pin.sym} 880 100 0 0 {name=l73 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 920 100 0 1 {name=l74 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M16 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.145p ad=0.145p ps=1.58u pd=1.58u"}
-C {lab_pin.sym} 1020 -30 0 1 {name=l75 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1020 30 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 0 0 0 {name=l77 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 1020 0 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 920 30 0 1 {name=l200 sig_type=std_logic lab=out}
+C {lab_pin.sym} 920 -30 0 1 {name=l201 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 880 0 0 0 {name=l202 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 920 0 0 1 {name=l203 sig_type=std_logic lab=vddl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.145p ad=0.145p ps=1.58u pd=1.58u"}
-C {lab_pin.sym} 1020 70 0 1 {name=l79 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1020 130 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 100 0 0 {name=l81 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 1020 100 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {lab_pin.sym} 1120 30 0 1 {name=l83 sig_type=std_logic lab=mid2}
-C {lab_pin.sym} 1120 -30 0 1 {name=l84 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 1080 0 0 0 {name=l85 sig_type=std_logic lab=set}
-C {lab_pin.sym} 1120 0 0 1 {name=l86 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {lab_pin.sym} 1120 130 0 1 {name=l87 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 1120 70 0 1 {name=l88 sig_type=std_logic lab=mid2}
-C {lab_pin.sym} 1080 100 0 0 {name=l89 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1120 100 0 1 {name=l90 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 920 70 0 1 {name=l204 sig_type=std_logic lab=out}
+C {lab_pin.sym} 920 130 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 100 0 0 {name=l206 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 920 100 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
+C {lab_pin.sym} 1020 70 0 1 {name=l208 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1020 130 0 1 {name=l209 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 100 0 0 {name=l210 sig_type=std_logic lab=clear}
+C {lab_pin.sym} 1020 100 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M19 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.145p ad=0.145p ps=1.58u pd=1.58u"}
-C {lab_pin.sym} 1220 -30 0 1 {name=l91 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 1220 30 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 0 0 0 {name=l93 sig_type=std_logic lab=set}
-C {lab_pin.sym} 1220 0 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1120 30 0 1 {name=l212 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 1120 -30 0 1 {name=l213 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 1080 0 0 0 {name=l214 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1120 0 0 1 {name=l215 sig_type=std_logic lab=vddl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.145p ad=0.145p ps=1.58u pd=1.58u"}
-C {lab_pin.sym} 1220 70 0 1 {name=l95 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 1220 130 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 100 0 0 {name=l97 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1220 100 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {series pmos twice as wide as the nmos} 900 160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 70 0 1 {name=l216 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 1120 130 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 100 0 0 {name=l218 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1120 100 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.29p ad=0.29p ps=2.58u pd=2.58u"}
+C {lab_pin.sym} 1220 70 0 1 {name=l220 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 1220 130 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 100 0 0 {name=l222 sig_type=std_logic lab=set}
+C {lab_pin.sym} 1220 100 0 1 {name=l223 sig_type=std_logic lab=vss}
+T {cross-coupled inverters hold the decision while clk is low, and set or clear pulls one side down through an nmos much stronger than the long pmos it overrides} 900 160 0 0 0.2 0.2 {}
+T {no stacked devices, so no inner node is left floating under the set and clear pulses of every cycle} 900 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -600 100 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} -600 70 0 0 {name=l99 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -600 130 0 0 {name=l100 sig_type=std_logic lab=vss}

@@ -301,3 +301,196 @@ proc measure::report {name value} {
     variable output
     puts $output [format "%s = %.6g" $name $value]
 }
+
+# the logical lines of a spice text, lower case, with continuation lines
+# joined and comments and control sections left out
+proc measure::spice_lines {text} {
+    set lines {}
+    set control 0
+    foreach line [split [string tolower $text] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {$line eq ".control"} {
+            set control 1
+            continue
+        }
+        if {$line eq ".endc"} {
+            set control 0
+            continue
+        }
+        if {$control} continue
+        regsub {\s;.*$} $line {} line
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "continuation line with nothing to continue: $line"
+            }
+            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# the words of an instance line that are not parameters
+proc measure::nodes_and_model {line} {
+    lmap word [regexp -all -inline {\S+} $line] {
+        if {[string first = $word] >= 0} continue
+        set word
+    }
+}
+
+# subcircuits of a netlist as a dict: name -> {ports lines}
+proc measure::subckts {text} {
+    set result [dict create]
+    set name {}
+    foreach line [spice_lines $text] {
+        set words [nodes_and_model $line]
+        switch -- [lindex $words 0] {
+            .subckt {
+                if {$name ne {}} {
+                    error "subcircuit [lindex $words 1] inside $name"
+                }
+                if {[llength $words] < 2} {
+                    error "subcircuit with no name: $line"
+                }
+                set name [lindex $words 1]
+                set ports [lrange $words 2 end]
+                set body {}
+            }
+            .ends {
+                if {$name eq {}} {
+                    error ".ends with no subcircuit open"
+                }
+                dict set result $name [list $ports $body]
+                set name {}
+            }
+            default {
+                if {$name ne {}} {
+                    lappend body $line
+                }
+            }
+        }
+    }
+    if {$name ne {}} {
+        error "subcircuit $name has no .ends"
+    }
+    return $result
+}
+
+# every device of the given models under the deck's instances of the netlist's
+# cells, as {path d g s b} with each terminal's vector, v(net) or 0 for ground;
+# each cell in required must be placed at least once
+proc measure::placed_devices {deck netlist models required} {
+    set cells [subckts $netlist]
+    set devices {}
+    set placed {}
+    foreach line [spice_lines $deck] {
+        set words [nodes_and_model $line]
+        if {[string index [lindex $words 0] 0] ne "x"} continue
+        set cell [lindex $words end]
+        if {![dict exists $cells $cell]} continue
+        lappend placed $cell
+        lappend devices {*}[cell_devices $cells $cell [lindex $words 0] [lrange $words 1 end-1] $models]
+    }
+    foreach cell $required {
+        if {[lsearch -exact $placed $cell] < 0} {
+            error "the deck places no $cell of the netlist"
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "no device of [join $models {, }] under the deck's cells"
+    }
+    return $devices
+}
+
+proc measure::cell_devices {cells cell path nets models} {
+    lassign [dict get $cells $cell] ports lines
+    if {[llength $ports] != [llength $nets]} {
+        error "$path: [llength $nets] nets for the [llength $ports] ports of $cell"
+    }
+    set map [dict create]
+    foreach port $ports net $nets {
+        dict set map $port $net
+    }
+    set devices {}
+    foreach line $lines {
+        set words [nodes_and_model $line]
+        if {[string index [lindex $words 0] 0] ne "x"} continue
+        set model [lindex $words end]
+        set inner [lmap node [lrange $words 1 end-1] {
+            if {[dict exists $map $node]} {
+                dict get $map $node
+            } elseif {$node in {0 gnd}} {
+                set node
+            } else {
+                set node "$path.$node"
+            }
+        }]
+        if {[lsearch -exact $models $model] >= 0} {
+            if {[llength $inner] != 4} {
+                error "$path.[lindex $words 0]: [llength $inner] terminals for a $model, which has 4"
+            }
+            lappend devices [list "$path.[lindex $words 0]" {*}[lmap node $inner {net_vector $node}]]
+        } elseif {[dict exists $cells $model]} {
+            lappend devices {*}[cell_devices $cells $model "$path.[lindex $words 0]" $inner $models]
+        }
+    }
+    return $devices
+}
+
+proc measure::net_vector {net} {
+    expr {$net in {0 gnd} ? 0 : "v($net)"}
+}
+
+# the highest voltage across any two terminals of any device over a table's
+# rows, as {volts device pair time}; terminals on one net count as zero
+proc measure::terminal_stress {table devices} {
+    set times [column $table time]
+    set count [llength $times]
+    set pairs [dict create]
+    foreach device $devices {
+        if {[llength $device] != 5} {
+            error "a device is a name and four terminals, not '$device'"
+        }
+        lassign $device name d g s b
+        foreach {label one other} [list d-s $d $s g-s $g $s g-d $g $d d-b $d $b s-b $s $b g-b $g $b] {
+            if {$one eq $other} continue
+            set key [lsort [list $one $other]]
+            if {![dict exists $pairs $key]} {
+                dict set pairs $key [list $name $label]
+            }
+        }
+    }
+    if {[dict size $pairs] == 0} {
+        error "no two terminals of any device on different nets"
+    }
+    set worst -1.0
+    foreach key [dict keys $pairs] {
+        lassign $key one other
+        set first [terminal_values $table $one $count]
+        set second [terminal_values $table $other $count]
+        set row 0
+        foreach a $first c $second {
+            set value [expr {abs($a - $c)}]
+            if {$value > $worst} {
+                set worst $value
+                set at $row
+                set where $key
+            }
+            incr row
+        }
+    }
+    list $worst {*}[dict get $pairs $where] [lindex $times $at]
+}
+
+proc measure::terminal_values {table vector count} {
+    if {$vector eq "0"} {
+        return [lrepeat $count 0.0]
+    }
+    set values [column $table $vector]
+    if {[llength $values] != $count} {
+        error "$vector has [llength $values] values for $count times"
+    }
+    return $values
+}

@@ -253,6 +253,27 @@ proc post::release {data} {
     }
 }
 
+proc post::text {name} {
+    variable folder
+    set path [file join $folder $name]
+    if {![file readable $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# highest voltage across two terminals of an sg13_lv device in the comparator
+# and clock buffer, with the devices taken from the run's own netlist
+proc post::trip {} {
+    set devices [measure::placed_devices [text run.sp] [text cells.spice] {sg13_lv_nmos sg13_lv_pmos} {comparator clock_buffer}]
+    lassign [measure::terminal_stress [table stress.dat] $devices] volts device pair time
+    measure::report lv_stress_max_v $volts
+    puts $measure::output [format "lv_stress_worst: %s %s at %.4f ns, %d devices" $device $pair [expr {1e9 * $time}] [llength $devices]]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
         puts stderr "usage: tclsh scripts/post.tcl BENCH \[RUN_FOLDER\]"

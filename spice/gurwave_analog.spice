@@ -26,11 +26,11 @@ Xe_return e1 e2 erep vss e_return
 Xmirror rep_c rep_c cal_en sense pbias vcc vddl vss sense_mirror
 Xbias code5 code4 code3 code2 code1 code0 cal_en vref vb gref gref pbias vcc vddl vss bias_dac
 Xdivider vref half vss vref_divider
-Xcomparator sense half clk_int cmp vddl vss comparator
+Xcomparator sense half clk_cmp cmp vddl vss comparator
 
 * reset, clock and pins
 Xpor vcc vddl vref rst_n vss por
-Xclock clk clk_int vddl vss clock_buffer
+Xclock clk calib_done_i clk_int clk_cmp vddl vss clock_buffer
 Xpins calib_done_i code5 code4 code3 code2 code1 code0 calib_done code_out5 code_out4 code_out3
 + code_out2 code_out1 code_out0 vddl vss out_buffer
 .ends gurwave_analog
