@@ -12,7 +12,7 @@ proc cal::search_deck {} {
     join [list \
         "gurwave trim search at dc" \
         ".include [rf::setting SIGNOFF_HEADER]" \
-        ".include [rf::setting SIGNOFF_NETLIST]" \
+        ".include [rf::netlist]" \
         ".include $root/spice/gurwave_analog.spice" \
         [rf::fixture] \
         "Rsource rf_in 0 50" "Rmixer rf_out 0 100" \
@@ -27,7 +27,7 @@ proc cal::transient_deck {method} {
     set deck [join [list \
         "gurwave trim after a 100 ns ramp, rf port terminated" \
         ".include [rf::setting SIGNOFF_HEADER]" \
-        ".include [rf::setting SIGNOFF_NETLIST]" \
+        ".include [rf::netlist]" \
         ".include $root/spice/gurwave.spice" \
         {.model sar_trim_vvp d_cosim simulation="ivlng" sim_args=["./sar_trim_cosim.vvp"]} \
         {
@@ -51,10 +51,11 @@ Cmixer rf_out 0 25f
 XDUT rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
 + vcc vddl vref 0 gurwave
 
-* target current, half of vref across a copy of rsense
-Ehalf target_drive 0 vref 0 0.5
+* target current, half of vref over a copy of rsense driven at a hundredth of
+* it, so that the copy stays at the run's temperature while rsense heats
+Ehalf target_drive 0 vref 0 0.005
 Vtarget target_drive target_top 0
-XRcopy target_top 0 0 rsil w=2.0e-6 l=42.15e-6 m=1 b=0
+XRcopy target_top 0 0 rsil w=6.0e-6 l=128.2e-6 m=1 b=0 sw_et=1
 
 * damped trapezoidal integration, and gear only where it stops
 .options method=@method@ reltol=1e-3
@@ -62,13 +63,15 @@ XRcopy target_top 0 0 rsil w=2.0e-6 l=42.15e-6 m=1 b=0
 + v(code_out2) v(code_out1) v(code_out0) i(vtarget) v(xdut.xanalog.rep_c)
 + v(xdut.xanalog.xcore.replica_collector) i(vcc) i(vref)} \
         ".save [string map {" + " " "} $ic1]" \
+        ".save v(xdut.xanalog.xcore.$rf::rsense.dt)" \
         ".control" "set wr_singlescale" "set wr_vecnames" "tran 0.1n 3u 0 1n" \
         "let ic1 = $ic1" \
-        "let i_target = i(vtarget)" \
+        "let i_target = 100 * i(vtarget)" \
         "let rst_n = v(xdut.rst_n)" \
         "let rep_c = v(xdut.xanalog.rep_c)" \
         "let replica_vce = v(xdut.xanalog.rep_c) - v(xdut.xanalog.xcore.replica_collector)" \
-        "wrdata cal.dat v(vddl) v(clk) rst_n v(calib_done) ic1 i_target v(code_out5) v(code_out4) v(code_out3) v(code_out2) v(code_out1) v(code_out0) rep_c replica_vce" \
+        "let rsense_rise = v(xdut.xanalog.xcore.$rf::rsense.dt)" \
+        "wrdata cal.dat v(vddl) v(clk) rst_n v(calib_done) ic1 i_target v(code_out5) v(code_out4) v(code_out3) v(code_out2) v(code_out1) v(code_out0) rep_c replica_vce rsense_rise" \
         "let vcc_current = -i(vcc)" "let vref_current = -i(vref)" \
         "wrdata supply.dat v(vddl) rst_n v(calib_done) vcc_current vref_current" \
         ".endc" ".end"] "\n"]
@@ -103,6 +106,7 @@ proc cal::main {} {
     }
     measure::report transient_retries $retries
     set code [post::cal]
+    post::rsense_rise
     measure::report code_distance_lsb [expr {abs($code - $searched)}]
     supply_figures
 }

@@ -50,6 +50,11 @@ XDUT rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2 code_ou
 .control
 set wr_singlescale
 set wr_vecnames
+* rsense's thermal network, which the kit leaves off and magic cannot write,
+* is switched on in the loaded circuit, where rsense is found by its nets
+listing e > listing.txt
+shell tclsh $ROOT/scripts/rsense.tcl listing.txt xdut.xanalog.xcore xdut.xanalog.sense rsense.cmd
+source rsense.cmd
 tran 0.5p 3.4025u 0 1n
 wrdata chain.dat v(calib_done) v(vddl) v(tone) v(rf_out) v(vcc_s) i(vcc) v(vddl_s) i(vdl)
 .endc

@@ -13,8 +13,13 @@ Rcc vcc_s vcc 0.2
 * first-stage bias, set by the search below in place of the bias dac
 Vvb vb 0 0.9
 
-* sense held at half of vref, so that its current is the target
+* sense held at half of vref
 Vsense sense 0 0.6
+
+* target current, half of vref over a copy of rsense driven at a hundredth of
+* it, so that the copy stays at the run's temperature
+Vtarget target_top 0 0.006
+XRcopy target_top 0 0 rsil w=6.0e-6 l=128.2e-6 m=1 b=0 sw_et=1
 
 * the sense mirror regulates the replica's collector near vcc - 0.35 v
 Vrepc rep_c 0 {vdd - 0.35}
@@ -29,8 +34,13 @@ Xreturn e1 e2 erep 0 e_return
 XDUT b1 e1 c1 b2 e2 c2 vb erep rep_c sense vcc 0 lna_core
 
 .control
+* rsense's thermal network, which the kit leaves off and magic cannot write,
+* is switched on in the loaded circuit, where rsense is found by its nets
+listing e > listing.txt
+shell tclsh $ROOT/scripts/rsense.tcl listing.txt xdut sense rsense.cmd
+source rsense.cmd
 op
-let target = -i(vsense)
+let target = -100 * i(vtarget)
 set target = "$&target"
 
 * bisection of vb against the summed collector current of the q1 units;

@@ -170,7 +170,7 @@ proc model::codes_deck {} {
     join [list \
         "gurwave first-stage current, gain and noise at every code" \
         ".include [rf::setting SIGNOFF_HEADER]" \
-        ".include [rf::setting SIGNOFF_NETLIST]" \
+        ".include [rf::netlist]" \
         ".include $root/spice/gurwave_analog.spice" \
         [rf::fixture] \
         ".options sparse" "Vsource source 0 dc 0 ac 1" "Rsource source rf_in 50" "Rload rf_out 0 50" \

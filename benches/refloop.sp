@@ -46,6 +46,11 @@ iprobe_m 0 rep_c dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 save all
+* rsense's thermal network, which the kit leaves off and magic cannot write,
+* is switched on in the loaded circuit, where rsense is found by its nets
+listing e > listing.txt
+shell tclsh $ROOT/scripts/rsense.tcl listing.txt xcore sense rsense.cmd
+source rsense.cmd
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 20 1 10g

@@ -2,6 +2,7 @@
 # usage: tclsh benches/rf.tcl sparam|noise|esd, from the project's root under signoff
 
 source [file join [file dirname [info script]] .. scripts post.tcl]
+source [file join [file dirname [info script]] .. scripts rsense.tcl]
 
 namespace eval rf {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -12,6 +13,18 @@ proc rf::setting {name} {
         error "$name is not set"
     }
     return $::env($name)
+}
+
+# the simulated netlist with rsense's thermal network on, which the kit leaves
+# off and magic cannot write
+proc rf::netlist {} {
+    variable rsense
+    lassign [rsense::heated_netlist [rsense::read_file [setting SIGNOFF_NETLIST]]] rsense text
+    set path [file join [setting SIGNOFF_DIR] cells_rsense_heated.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 # the loads of the logic outputs' pins, 20 ff each
@@ -68,8 +81,10 @@ proc rf::apply_code {vector} {
     return $lines
 }
 
-# the six decisions of the trim at dc, then cal_en low at the code found
+# the six decisions of the trim at dc, then cal_en low at the code found;
+# rsense's temperature rise is read at the last decision
 proc rf::search {} {
+    variable rsense
     set lines [list "let code = 0"]
     foreach weight {32 16 8 4 2 1} {
         lappend lines "let trial = code + $weight" {*}[apply_code trial] "reset" "op" \
@@ -77,6 +92,7 @@ proc rf::search {} {
             "echo \"trial \$&trial sense \$&sense_v half \$&half_v\"" \
             "if sense_v < half_v" "  let code = trial" "end"
     }
+    lappend lines "let rsense_rise = v(xa.xcore.$rsense.dt)" "echo \"rsense_rise_k = \$&rsense_rise\""
     lappend lines {*}[apply_code code] "alterparam searching=0" "reset" "op" "let dac_node = v(xa.xbias.dac)" \
         "echo \"code = \$&code\"" "echo \"dac_node_v = \$&dac_node\""
     join $lines "\n"
@@ -146,7 +162,7 @@ proc rf::deck {bench} {
     return [join [list \
         "gurwave $bench at the trimmed code" \
         ".include [setting SIGNOFF_HEADER]" \
-        ".include [setting SIGNOFF_NETLIST]" \
+        ".include [netlist]" \
         ".include $root/spice/gurwave_analog.spice" \
         [fixture] $elements \
         ".control" "set wr_singlescale" "set wr_vecnames" [search] [headroom] $commands ".endc" ".end"] "\n"]
@@ -194,6 +210,7 @@ proc rf::main {bench} {
     set output [simulate $bench [deck $bench]]
     measure::report code [printed $output code]
     measure::report dac_node_v [printed $output dac_node_v]
+    measure::report rsense_rise_k [post::checked_rise [printed $output rsense_rise_k]]
     foreach name {q1_vce_v q1_vbc_v q1_ballast_v replica_ballast_v qc1_vce_v qc2_vce_v replica_cascode_vce_v cascode_bias_v} {
         measure::report $name [printed $output $name]
     }

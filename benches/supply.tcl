@@ -33,7 +33,7 @@ proc supply::deck {} {
     join [list \
         "gurwave trim at the lowest release rails, run at the highest" \
         ".include [rf::setting SIGNOFF_HEADER]" \
-        ".include [rf::setting SIGNOFF_NETLIST]" \
+        ".include [rf::netlist]" \
         ".include $root/spice/gurwave_analog.spice" \
         [rf::fixture] \
         "Rsource rf_in 0 50" "Rmixer rf_out 0 100" \

@@ -12,7 +12,7 @@ Rclk clk_s clk 50
 
 * sense behind a copy of rsense, 6 mv either side of half at 0.1 mv a cycle
 Vramp ramp 0 pwl(0 0.5925 300n 0.5925 2.7u 0.6045 5.1u 0.5925)
-XRsense ramp sense 0 rsil w=2e-6 l=42.15e-6 m=1 b=0
+XRsense ramp sense 0 rsil w=6e-6 l=128.2e-6 m=1 b=0 sw_et=1
 
 Xdivider vref half 0 vref_divider
 Xclock clk clk_int vddl 0 clock_buffer

@@ -395,7 +395,7 @@ C {sg13g2_pr/cap_cmim.sym} 320 1160 0 0 {name=CD1 model=cap_cmim w=40.0e-6 l=40.
 C {lab_pin.sym} 320 1130 0 1 {name=l217 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 320 1190 0 1 {name=l218 sig_type=std_logic lab=vss}
 T {2.4 pF, cascode bases at rf ground} 380 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 620 1160 0 0 {name=RSENSE w=2.0e-6 l=42.15e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 620 1160 0 0 {name=RSENSE w=6.0e-6 l=128.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 1130 0 1 {name=l219 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 620 1190 0 1 {name=l220 sig_type=std_logic lab=vss}
-T {150 ohm, 0.6 V at 4 mA, 2 um wide} 680 1150 0 0 0.2 0.2 {}
+T {150 ohm, 0.6 V at 4 mA; 6 um wide, so that its heating in the trim moves Ic1 by under 0.3%} 680 1150 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ set stage2 {
     bypass_w 20.0 bypass_l 20.0
 }
 set cascode_nx {qc1 8 qcr 8 qc2 4}
-set rsense {w 2.0 l 42.15}
+set rsense {w 6.0 l 128.2}
 set cascode_bias {w 1.0 top_l 125.71 bottom_l 164.29 segment_l 42.0 diode_nx 8}
 # one 40 um square cap_cmim, drawn as four in parallel
 set bias_cap {w 20.0 l 20.0 count 4}

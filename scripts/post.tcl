@@ -177,6 +177,30 @@ proc post::settled {times rep_c collector done} {
     return $at
 }
 
+# rsense's temperature rise at the end of the search's last decision, half a
+# clock period before cal_en falls
+proc post::rsense_rise {} {
+    set data [table cal.dat]
+    set times [measure::column $data time]
+    set level [expr {0.5 * [lindex [measure::column $data v(vddl)] end]}]
+    set reset [measure::crossing $times [measure::column $data rst_n] $level rise]
+    set done [measure::crossing $times [measure::column $data v(calib_done)] $level rise $reset]
+    set period [clock_period $times [measure::column $data v(clk)] $level $done]
+    set rise [measure::value_at $times [measure::column $data rsense_rise] [expr {$done - 1.5 * $period}]]
+    measure::report rsense_rise_k [checked_rise $rise]
+}
+
+# a rise of zero means that the thermal network never reached rsense
+proc post::checked_rise {value} {
+    if {![string is double -strict $value] || $value != $value} {
+        error "unread temperature rise of rsense: '$value'"
+    }
+    if {!($value > 0 && $value <= 50)} {
+        error "temperature rise of rsense $value K, so its thermal network is off or wrong"
+    }
+    return $value
+}
+
 proc post::code_at {data times level at} {
     set code 0
     foreach bit {5 4 3 2 1 0} {

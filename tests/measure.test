@@ -166,6 +166,42 @@ test cal-swapped {calib_done before reset release is no calibration} -body {
     figures cal [staged [list [swapped_edges] cal.dat]]
 } -returnCodes error -match glob -result {no rise*}
 
+test rsense-rise {rsense's rise read 30 ns before calib_done, between its last two samples} -body {
+    dict get [figures rsense_rise [staged [list [file join $cases cal_edges.dat] cal.dat]]] rsense_rise_k
+} -result 3.5
+
+# the typed edges with rsense's column replaced, or dropped
+proc edges_with_rise {value} {
+    global cases scratch
+    set channel [open [file join $cases cal_edges.dat] r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set result [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lappend result [join [lreplace [regexp -all -inline {\S+} $line] end end {*}$value] " "]
+    }
+    if {$value eq ""} {
+        lset result 0 [join [lrange [regexp -all -inline {\S+} [lindex $result 0]] 0 end-1] " "]
+    }
+    makeFile [join $result "\n"] cal_rise.dat $scratch
+}
+
+test rsense-rise-off {a thermal network that never reached rsense fails} -body {
+    figures rsense_rise [staged [list [edges_with_rise 0] cal.dat]]
+} -returnCodes error -match glob -result {*thermal network is off*}
+
+test rsense-rise-negative {a cooler rsense fails} -body {
+    figures rsense_rise [staged [list [edges_with_rise -3.5] cal.dat]]
+} -returnCodes error -match glob -result {temperature rise of rsense -3.5 K*}
+
+test rsense-rise-missing {a run without rsense's column fails} -body {
+    figures rsense_rise [staged [list [edges_with_rise {}] cal.dat]]
+} -returnCodes error -match glob -result {no column rsense_rise*}
+
+test rsense-rise-garbled {an unread rise fails} -body {
+    post::checked_rise nan
+} -returnCodes error -match glob -result {unread temperature rise*}
+
 set por_files {}
 foreach ramp {fast slow} {
     foreach order {together vcc_first vddl_first vref_with_rails vref_late} {
