@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below is a fault they could show with a failing case. The first circuit that ran was then read as netlists and waveforms (findings 15 to 23), and the revised plan was read once more (findings 24 to 28). The last table holds faults that the project's own runs found. Each row names the bench, row or run that covers it, and signoff/pending lists what is still open.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below is a fault they could show with a failing case. The first circuit that ran was then read as netlists and waveforms (findings 15 to 23), the revised plan was read once more (findings 24 to 28), and the drawn core with its closed corners and the third revision of the plan were read last (findings 29 to 41). The last table holds faults that the project's own runs found. Each row names the bench, row or run that covers it, and signoff/pending lists what is still open.
 
 Plan
 ----
@@ -181,6 +181,84 @@ Revised plan
      - medium
      - As finding 16, the series rsil units give sense the same 1 kohm source as half.
      - project rows comparator_trip and trim_agreement
+
+Drawn core and third revision of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 29
+     - QC1's and QC2's bases were decoupled only at one bank, some 290 and 357 um away (about 340 and 440 pH), and none of that wiring was simulated. With 25 and 33 pH added to the extracted core at fast and -40 C, K fell to -0.37 at 61 GHz and S11 rose to -6.4 dB.
+     - high
+     - Each cascode base has four 10 um cap_rfcmim units beside the device on a 3 um strap, its own return pin and 100 ohm from the shared bias line. QC2 also takes 30 ohm in series with its base and 30 ohm in its decoupling's return, without which K fell below 1 near 116 GHz with the estimates doubled. Every wiring estimate of an RF node stands in the netlist, including the collector lines (13.1 and 15.9 pH), which are now pins of the core.
+     - rows stability_k and s11; rows doubled_wiring_k and doubled_wiring_s11 of the crossing configuration (make crossings)
+   * - 30
+     - Rsense's ground ran 66.6 um on 0.5 um Metal1 (about 15 ohm) and the replica's emitters returned on narrow Metal2 and Metal4 (about 5 ohm), while Q1 returned on a Metal5 plane. At slow and -40 C these moved Ic1 by -9.9% and +9.5%.
+     - high
+     - Rsense's foot is a pin of the core on about one square of Metal1, where the divider's foot also lands. The replica returns on Metal2 lines backed by 3 um Metal3 strips and a Metal4 and Metal5 spine, and every via of both ballast paths is an array of four cuts. The replica's residual of 0.32 ohm and a 0.4 ohm return from Rsense's foot to the reference's ground stand in the netlist.
+     - rows bias_error and bias_error_mismatch; the note on the sense and replica returns
+   * - 31
+     - The comparator's x1 reached 1.69 V and its outputs 1.41 V at fast and 85 C with vddl at 1.26 V on every clock edge, and its clock ran on after calib_done.
+     - medium
+     - The StrongARM was resized (long tail, larger inputs and latch, ratioed set-reset latch) so that no sg13_lv terminal pair exceeds the kit's 1.65 V, and the clock buffer stops the comparator's clock once calib_done is asserted.
+     - row lv_stress (trip bench), row comparator_trip
+   * - 32
+     - The coupler's loss was taken as fixed by Q 15. A two-section ladder with capacitive coupling lost 0.55 dB against 1.93 dB and would take NF at slow and 85 C from 7.63 to 5.95 dB.
+     - high
+     - Not built yet. The coupler is re-sized on that principle with match_in re-centred, after the drawn core.
+     - row nf, which stands in signoff/pending
+   * - 33
+     - benches/rf.tcl voided a run on a pattern ending in \b, a backspace in Tcl's regular expressions, so an ngspice error line never voided an RF bench run.
+     - medium
+     - The pattern uses \y, and the check is a procedure of its own.
+     - tcltest cases: an error line and a fatal line void a run, a clean log does not
+   * - 34
+     - The model is linear, so no record gives the amplifier's compression, and the chain bench's -40 dBm tone is already 0.2 dB into compression at tt.
+     - medium
+     - Not built yet.
+     - signoff/pending, key linearity_record
+   * - 35
+     - The slow-wave coupler and the linearity record stood nowhere in signoff/pending.
+     - low
+     - A pending key for each.
+     - signoff/pending, keys slow_wave_coupler and linearity_record
+   * - 36
+     - Every RF capacitor was cap_cmim, with no plate or feed inductance. A 1 pF plate self-resonates at 33 to 51 GHz with the kit's cap_rfcmim model.
+     - high
+     - Every capacitor of the core on an RF path or return is drawn in a pwell block, so that Magic extracts it as cap_rfcmim: the bypass of each Q1 ballast (20 by 7.5 um, resonant near 85 GHz), each Q2 ballast and each cascode base. The bias stack's filter behind the 100 ohm resistors stays cap_cmim. The passive networks outside the core are left to the coupler's redesign.
+     - every RF row on the extracted core; the note on the core's RF capacitors
+   * - 37
+     - Rsense dissipates 2.4 to 3.5 mW during the trim and runs 3.5 to 5 K hot, which left Ic1 up to 2.0% low, and the kit's rsil thermal network was off in every bench.
+     - high
+     - Rsense and the DAC's reference units are 6 by 128.2 um. Every bench turns the network on for Rsense, found by its nets, and the cal bench's target copy is driven at a hundredth of half. The residual heating, 0.09 to 0.26%, is a line of the error budget.
+     - rows bias_error and bias_error_mismatch; rsense_rise_k printed by the RF and cal benches; the note on Rsense's self-heating
+   * - 38
+     - A Kelvin connection alone leaves the comparator comparing sense with half against different grounds, since it has none of its own, so a 15 ohm return still gave -5%.
+     - medium
+     - The divider's foot is tied to Rsense's foot, so a return R_w costs R_w / (2 Rsense), and the return to the reference's ground is held at 0.4 ohm, which stands in the netlist.
+     - rows bias_error and bias_error_mismatch
+   * - 39
+     - The linearity records reach beyond their fits: no temperature input, IIP3 fixed at IP1dB plus 9.6 dB by two levels, and the bias network at the tone spacing left out.
+     - medium
+     - Not built yet.
+     - signoff/pending, key linearity_record
+   * - 40
+     - The slow-wave coupler's figures would be wrong with wide shield strips, a lossless substrate or a ladder that keeps its band-centre resistance down to DC.
+     - medium
+     - Not built yet.
+     - signoff/pending, key slow_wave_coupler
+   * - 41
+     - A 5 A edge of 100 ps drives Q1's base-emitter junction to -5.9 V with the landed coupler and -8.2 V with the low-loss ladder.
+     - medium
+     - Not built yet. The HBM and CDM records come with the coupler's redesign.
+     - none yet
 
 The project's own runs
 ----------------------

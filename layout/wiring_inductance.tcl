@@ -102,9 +102,9 @@ for {set k 0} {$k < 12} {incr k} {
 }
 feed "q1 collector" $q1c
 
-# the replica carries no signal: its emitters leave through their ballasts to the metal2 erep
-# lines, 0.4 um wide and 62 um, and the metal4 spine, 0.8 um wide and 35 um to the port
-feed "replica emitter" [list [list 62.0 0.4 $m2 0.25 1] [list 35.0 0.8 $m3 0.5 1]]
+# the replica carries no signal: its emitters leave through their ballasts to the metal3 strips,
+# 3 um wide and 62 um, and the spine, 4 um wide and 35 um to the port
+feed "replica emitter" [list [list 62.0 3.0 $m3 0.25 1] [list 35.0 4.0 $m5 0.5 1]]
 
 # q2, three units: the same feed to each bypass, then the metal5 plane, 44 um wide, 23.1 um from
 # each row's caps to the port; the lower row holds two units, the upper one
@@ -144,11 +144,11 @@ proc ohms {name pieces} {
 }
 
 # the replica's return, from the ballast ends to the erep pin at typical sheet resistance: each
-# half's metal3 and metal4 strips, 5 um wide, in parallel (44 mohm a square), 58 um from the far
-# unit to the spine and taken at half that for six units along it, then the spine on metal4 and
-# metal5, 4 um wide, 35 um to the pin, the two halves in parallel; via cuts of 9 ohm in arrays of
-# a hundred or more are left out
-ohms "replica return" [list [list [expr {29.0 / 5.0 / 2.0}] 44 0 0] [list [expr {35.0 / 4.0 / 2.0}] 44 0 0]]
+# half's metal2 line, 1 um wide, and metal3 strip, 3 um wide, in parallel (22 mohm a square
+# of 4 um), 58 um from the far unit to the spine and taken at half that for six units along it,
+# then the spine on metal4 and metal5, 4 um wide, 35 um to the pin, the two halves in parallel;
+# via cuts of 9 ohm in arrays of a hundred or more are left out
+ohms "replica return" [list [list [expr {29.0 / 4.0 / 2.0}] 88 0 0] [list [expr {35.0 / 4.0 / 2.0}] 44 0 0]]
 
 # rsense's foot: its metal1 pin, about one square, to the edge of the drawing
 ohms "rsense foot" [list [list 1.0 110 0 0]]

@@ -16,6 +16,6 @@ Xw2 e2_return vss wire l=4.4p r=0.05
 * replica return, the same model as q1's so that its dc drop matches, and
 * its drawn strips and spine
 X3 erep erep_return ind_q15 l=4p
-Xw3 erep_return vss wire l=13.3p r=0.32
+Xw3 erep_return vss wire l=9.1p r=0.51
 
 .ends e_return
