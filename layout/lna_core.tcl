@@ -486,9 +486,12 @@ proc stage1_unit {cx cy side u kind emitter sizes lines cap} {
         urect metal3 [expr {$u - 0.3}] [expr {$jog - 0.3}] [expr {$u + $first + 0.3}] [expr {$jog + 0.3}]
         urect metal3 [expr {$u + $first - 0.3}] [expr {$jog - 0.3}] [expr {$u + $first + 0.3}] $near
         stack [at_x [expr {$u + $first}]] [at_y $near] 1 3 0.45
-        stack $fx $fy 1 3 0.45
-        rect metal2 [expr {$fx - 0.25}] $fy [expr {$fx + 0.25}] [at_y [dict get $lines erep]]
-        rect metal3 [expr {$fx - 0.45}] $fy [expr {$fx + 0.45}] [at_y [dict get $lines erep]]
+        # up to metal4 and down onto the strip, so that the replica's path counts as many via
+        # levels as q1's, since each level of four cuts is about 2.3 ohm
+        set landing [at_y [expr {[dict get $lines erep] + 1.3}]]
+        stack $fx $fy 1 4 0.45
+        rect metal4 [expr {$fx - 0.55}] $fy [expr {$fx + 0.55}] $landing
+        stack $fx $landing 3 4 0.45
         set label_layer metal3
     }
 

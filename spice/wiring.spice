@@ -22,8 +22,8 @@ X3 cas1_return vss wire l=9.4p r=0.05
 X4 cas2_return vss wire l=9.4p r=0.05
 X5 casr_return vss wire l=9.4p r=0.05
 
-* rsense's foot to the reference's ground, with the divider's foot tied to it; the level above
-* must hold this return within 0.4 ohm, and 0.4 ohm is simulated
-X6 sense_return vss wire l=20p r=0.4
+* rsense's foot to the reference's ground, with the divider's foot tied to it: 0.11 ohm drawn
+* in the core and the 0.4 ohm within which the level above must hold the rest
+X6 sense_return vss wire l=20p r=0.51
 
 .ends core_wiring

@@ -1,17 +1,27 @@
 # Wiring inductance of the drawn core
 
-Magic extracts no inductance, so the inductance of the drawn wiring is estimated from its lengths and widths and is to be added to the lumped models outside the core. Each straight piece is taken as a bar of uniform current density, and its partial self-inductance is the mean mutual inductance of 40 parallel filaments across its width, by Grover's formula for two filaments, M = (mu0 / 2 pi) (l ln((l + sqrt(l^2 + d^2)) / d) - sqrt(l^2 + d^2) + d), where each filament's own term uses the geometric mean distance 0.2235 (w + t). Mutual terms between pieces are left out. A feed to many units is reduced to one lumped value by weighting each piece with the square of the share of the current that it carries, which keeps the stored energy. `tclsh layout/wiring_inductance.tcl` holds the pieces as drawn and prints the values below.
+Magic extracts no inductance, so the inductance of the drawn wiring is estimated from its lengths and widths and stands in the simulated netlist. Each straight piece is taken as a bar of uniform current density, and its partial self-inductance is the mean mutual inductance of 40 parallel filaments across its width, by Grover's formula for two filaments, M = (mu0 / 2 pi) (l ln((l + sqrt(l^2 + d^2)) / d) - sqrt(l^2 + d^2) + d), where each filament's own term uses the geometric mean distance 0.2235 (w + t). Mutual terms between pieces are left out. A feed to many units is reduced to one lumped value by weighting each piece with the square of the share of the current that it carries, which keeps the stored energy. `tclsh layout/wiring_inductance.tcl` holds the pieces as drawn and prints the values below, with the DC resistance of the trim's return paths.
 
-| Wiring | Farthest unit to the port | Lumped, for the model |
+| Wiring | Farthest unit to the port | Lumped, in the netlist | Where it stands |
+|---|---|---|---|
+| Q1 emitter to e1, through the bypass and the Metal5 plane | 28.6 pH | 3.8 pH | e_return, after the 4 pH degeneration |
+| Q1 base from b1 | 35.0 pH | 7.2 pH | match_in, ahead of b1 |
+| Q1 collector line to QC1's emitter | 36.9 pH | 13.1 pH | between the pins q1_collector and qc1_emitter |
+| Replica emitter to erep (no signal) | 75.3 pH | 9.1 pH | e_return, after the replica's 4 pH |
+| Q2 emitter to e2 | 10.0 pH | 4.4 pH | e_return, after the 13 pH degeneration |
+| Q2 base from b2 | 36.0 pH | 14.3 pH | match_mid, ahead of b2 |
+| Q2 collector lines to QC2's emitter | 44.5 pH | 15.9 pH | between the pins q2_collector and qc2_emitter |
+| Each cascode base through its strap and decoupling to the return pin | 11.1 pH | 9.4 pH | between each cascode's return pin and vss |
+
+Every value stands in the netlist through one model, `wire` in spice/wiring.spice, which is the estimate's inductance in series with the kit's metal resistor. The parameter wiring_scale multiplies every estimate at once, and the rf bench's doubled variant sets it to 2 (benches/rf.tcl, bench sparam_doubled of the crossing configuration). No net inside the core is left without a stand-in. The collector lines between Q1 and QC1 and between Q2 and QC2 lie inside the core, so each is drawn as two pins a micron apart, the line's end and the cascode's emitter strip, and the level above joins them. Its estimate is the line's own, from the farthest unit to the pin, and the join itself adds under 1 pH. The same holds for each cascode base's decoupling, whose bottom plates are a pin of their own. A series element anywhere in that loop sets the same base impedance, so the strap from the base to the plates is counted in the return's stand-in.
+
+The Q1 bypass rows sit beyond the replica rows, because an rf capacitor's pwell block may not cover a transistor (note on the core's RF capacitors). Half of the Q1 units reach their bypass in the near row on a TopMetal1 strap of 19.1 um, and the other half reach the far row on a TopMetal2 strap of 31 um. That strap and 33.7 um of the Metal5 plane set the farthest unit's return, which stays under the 30 pH that the first stage allows. The lumped value, 3.8 pH, follows the degeneration inductor of 4 pH in e_return. The difference between units is not simulated, because the bypasses lie inside the core.
+
+| Return path, typical sheet resistance | Estimate | In the netlist |
 |---|---|---|
-| Q1 emitter to e1, through the bypass and the Metal5 plane | 27.3 pH | 2.5 pH |
-| Q1 base from b1 | 35.0 pH | 7.2 pH |
-| Q1 collector to QC1's emitter | 36.9 pH | 13.1 pH |
-| Replica emitter to erep (no signal) | 110.3 pH | 13.3 pH |
-| Q2 emitter to e2 | 10.0 pH | 4.4 pH |
-| Q2 base from b2 | 36.0 pH | 14.3 pH |
-| Q2 collector to QC2's emitter | 53.7 pH | 19.3 pH |
+| Replica's emitters to erep, Metal2 lines and Metal3 strips, Metal4 and Metal5 spine | 0.51 ohm | e_return, in series with the replica's return |
+| Q1's ballasts to e1 on the Metal5 plane | about 0.03 ohm | e_return, in series with Q1's return |
+| Rsense's foot to its pin | 0.11 ohm | core_wiring, with the return below |
+| Rsense's pin to the reference's ground, drawn by the level above | 0.4 ohm, the budget | core_wiring, with the divider's foot tied to Rsense's pin |
 
-The figures are for the compact first stage (note on the extracted wiring capacitance). Half of the Q1 units reach their bypass in the near row of capacitors on a TopMetal1 strap of 3.7 um, and the other half reach the far row on a TopMetal2 strap of 28.9 um. That strap and 37.8 um of the Metal5 plane set the farthest unit's return, which stays under the 30 pH that the first stage allows. The plane is 64 um wide with e1 at its middle, and the lumped value stays at the first drawing's 2.5 pH. The base lines are fed from one spine at the array's left edge and are 1 um wide, and their lumped value is 7.2 pH against the first drawing's 19.7 pH.
-
-The lumped emitter values belong in series with e_return's Q1 and Q2 inductors, the base values in series with b1 in match_in and with b2 in match_mid, and the collector values between Q1 and QC1 and between Q2 and QC2, which lie inside the core. e_return carries 15.5 pH for Q1 (13 pH and the 2.5 pH above) and the same for the replica, whose return is modelled like Q1's so that its DC drop matches. match_in carries 7.2 pH and match_mid 14.3 pH. The collector values are left out of the model. A trial on the noise bench's deck at slow and 85 C, with 13.1 pH added by hand between q1_collector and QC1's emitter, read 7.59 dB against 7.66 dB without it, so leaving it out does not flatter the noise figure.
+Every via of the Q1 and replica ballast paths is an array of four cuts (about 2.3 ohm a level), because a single cut is 9 ohm. Q1's path has seven levels and the replica's six, since each replica unit's far end rises to Metal4 and comes back down onto its strip for that reason. Q1's emitter vias at the device are larger arrays and its riser is on Metal4 where the replica's jog is on Metal3, so Q1 keeps about 1.5 ohm more in series with each 600 ohm ballast. That residual lies inside the core, in series with each unit, so it cannot stand in the netlist. By hand it lowers Q1's current by about 0.2% against the replica's, which the error budget's line for wiring drops holds.
