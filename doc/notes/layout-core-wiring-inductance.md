@@ -24,4 +24,4 @@ The Q1 bypass rows sit beyond the replica rows, because an rf capacitor's pwell 
 | Rsense's foot to its pin | 0.11 ohm | core_wiring, with the return below |
 | Rsense's pin to the reference's ground, drawn by the level above | 0.4 ohm, the budget | core_wiring, with the divider's foot tied to Rsense's pin |
 
-Every via of the Q1 and replica ballast paths is an array of four cuts (about 2.3 ohm a level), because a single cut is 9 ohm. Q1's path has seven levels and the replica's six, since each replica unit's far end rises to Metal4 and comes back down onto its strip for that reason. Q1's emitter vias at the device are larger arrays and its riser is on Metal4 where the replica's jog is on Metal3, so Q1 keeps about 1.5 ohm more in series with each 600 ohm ballast. That residual lies inside the core, in series with each unit, so it cannot stand in the netlist. By hand it lowers Q1's current by about 0.2% against the replica's, which the error budget's line for wiring drops holds.
+Every via of the Q1 and replica ballast paths is an array of four cuts (about 2.3 ohm a level), because a single cut is 9 ohm. Q1's path has seven such levels at the ballast's ends and two larger arrays at the device. The replica's has seven as well, one of them at the device, because each replica unit's far end rises to Metal4 and comes back down onto its strip for that reason. With Q1's riser on Metal4 where the replica's jog is on Metal3, Q1 keeps about 1.5 ohm more in series with each 600 ohm ballast. That residual lies inside the core, in series with each unit, so it cannot stand in the netlist. By hand it lowers Q1's current by about 0.2% against the replica's, which the error budget's line for wiring drops holds.
