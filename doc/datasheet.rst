@@ -88,7 +88,7 @@ Every figure below holds at three corners: tt at 27 C and nominal rails, slow (s
 Operation
 ---------
 
-The power-on reset holds the trim logic until vcc is above 1.80 V, vddl above 1.00 V and vref present, then releases it. The search waits 8 clock cycles, then decides one bit every 12 cycles from the MSB, keeping a bit only while the sensed replica current stays below the target. It then lowers cal_en, which turns on the DAC's half-LSB cell and turns off the sense mirror's output leg, and asserts calib_done about 81 cycles after the reset's release. The code is held until the next power-up. A search that ends at code 0 or 63 still asserts calib_done, with the railed code on the pins.
+The power-on reset holds the trim logic until vcc is above 1.80 V, vddl above 1.00 V and vref present, then releases it. The search waits 8 clock cycles, then decides one bit every 12 cycles from the MSB, keeping a bit only while the sensed replica current stays below the target. It then lowers cal_en, which turns on the DAC's half-LSB cell and turns off the sense mirror's output leg, and asserts calib_done about 81 cycles after the reset's release, which also stops the comparator's clock. The code is held until the next power-up. A search that ends at code 0 or 63 still asserts calib_done, with the railed code on the pins.
 
 The RF figures are taken at the code that a DC search of the same six decisions reaches, and the clocked trim reaches the same code at every corner (row trim_agreement).
 
@@ -116,7 +116,7 @@ A row listed as open is not met and stands in the project's pending list with it
 Noise
 -----
 
-The noise figure comes from ngspice's .noise analysis at the trimmed code, with the trim logic's outputs held static. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise of the clocked part of the circuit (the comparator and the clock buffer, which keep running after calib_done) is not in these figures. It is an estimate from .noise with the clock stopped.
+The noise figure comes from ngspice's .noise analysis at the trimmed code, with the trim logic's outputs held static. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise of the clocked part of the circuit is not in these figures. It is an estimate from .noise with the clock stopped. After calib_done the clock buffer stops the comparator's clock, and only the trim logic's own clock keeps running.
 
 Supply and reference
 --------------------
@@ -128,12 +128,12 @@ The power row of the table holds both rails after calibration. During the search
 Passive models
 --------------
 
-The coupler's lines and every matching and degeneration inductor are one lumped inductor model: the metal's DC resistance (thick top metal, 1.8 mohm a picohenry) in series with a skin-effect branch, a resistor shunted by a small inductor, sized so that Q is 15 at 60.5 GHz. The model has no temperature coefficient, so the passives' loss does not follow temperature in any figure. The inductors, the coupler and their capacitors are kept outside the drawn core. The wiring inductance of the drawn core, which extraction does not give, is estimated from the drawn lengths and widths and added to these models.
+The coupler's lines and every matching and degeneration inductor are one lumped inductor model: the metal's DC resistance (thick top metal, 1.8 mohm a picohenry) in series with a skin-effect branch, a resistor shunted by a small inductor, sized so that Q is 15 at 60.5 GHz. The model has no temperature coefficient, so the passives' loss does not follow temperature in any figure. The inductors, the coupler and their capacitors are kept outside the drawn core. The wiring inductance of the drawn core, which extraction does not give, is estimated from the drawn lengths and widths and stands in the netlist as a separate wire model at each RF node and return, with the metal's resistance (doc/notes, the note on the core's wiring inductance). The collector lines into both cascodes and the returns of the cascode bases' decoupling are pins of the core for that reason, and the level above joins them.
 
 Layout
 ------
 
-lna_core (both cascode stages, the replica on a common centroid with the first stage, the emitter ballasts with their bypass capacitors and the sense resistor) is drawn and extracted, and every bench of gurwave runs on its extraction. The DAC, the sense mirror, the comparator, the divider, the reset and the buffers are simulated from their schematics with estimated wire loads.
+lna_core (both cascode stages, the replica on a common centroid with the first stage, the emitter ballasts with their bypass capacitors, each cascode base's own decoupling and the sense resistor) is drawn and extracted, and every bench of gurwave runs on its extraction. Every capacitor of the core on an RF path or return is drawn in a pwell block, so that it is extracted as the kit's cap_rfcmim with its plate, feed and substrate model. The sense resistor's foot is a pin of its own, to which the divider's foot is tied, and the kit's rsil thermal network is on for the sense resistor in every bench. The DAC, the sense mirror, the comparator, the divider, the reset and the buffers are simulated from their schematics with estimated wire loads.
 
 .. image:: lna_core_layout.png
    :alt: layout of lna_core

@@ -64,7 +64,7 @@ The trim's error budget allows 5% for Ic1 against its target. The mismatch run's
 
 The [datasheet](doc/datasheet.rst) gives every figure with its source, the operating conditions, the search's peak current, the load on vref and the logic's power. The notes in doc/notes record each design failure met, with its cause and fix, and the [design review](doc/design_review.rst) the review's findings.
 
-The inductors and the coupler's lines are one lumped model: the metal's DC resistance in series with a skin-effect branch, sized so that Q is 15 at 60.5 GHz. It has no temperature coefficient.
+The inductors and the coupler's lines are one lumped model: the metal's DC resistance in series with a skin-effect branch, sized so that Q is 15 at 60.5 GHz. It has no temperature coefficient. Every capacitor of the drawn core on an RF path or return is extracted as the kit's cap_rfcmim, each cascode base is decoupled beside its device, and the wiring inductance of every RF node, which extraction does not give, stands in the netlist as an estimate from the drawing (spice/wiring.spice). The sense resistor runs the kit's rsil thermal network in every bench.
 
 ## Running it
 
@@ -75,7 +75,7 @@ The project needs the `signoff` command of this machine, which runs every bench 
 | `make main` | Netlists the schematics, compiles the trim logic, draws lna_core and runs the whole chain at typical, printing its figures |
 | `make test` | Builds everything and runs the measurement tests (tclsh tests/all.tcl); .ci/run calls it |
 | `make signoff` | Builds everything and runs `signoff run signoff/gurwave.toml` |
-| `make crossings` | Runs each block's shortest bench at the crossing corners of crossings/gurwave_crossings.toml and records the result, failures too, in doc/crossings.md (outside CI) |
+| `make crossings` | Runs each block's shortest bench at the crossing corners of crossings/gurwave_crossings.toml, and the supply crossing and the rf bench with every wiring estimate of lna_core doubled at the lock's corners, and records the result, failures too, in doc/crossings.md (outside CI) |
 | `make layout-png` | Plots the drawn lna_core into doc/lna_core_layout.png with KLayout |
 | `make flow` | Runs the trim logic through the stock OpenROAD flow into build/flow and prints its slack, route violations and logic power (about a minute on one core) |
 | `make datasheet` | Writes the datasheet's tables (doc/datasheet_figures.rst, doc/datasheet_supply.rst), the README's results table (doc/results.md) and the plots in doc/plots from the last whole run of signoff/gurwave.toml; `RUN="..."` names that run |
@@ -92,7 +92,7 @@ The project needs the `signoff` command of this machine, which runs every bench 
 | cells | xschem leaf cells: lna_core, bias_dac, sense_mirror, comparator, vref_divider, por, clock_buffer, out_buffer |
 | layout | the Magic Tcl script that draws lna_core, the KLayout step that makes the kit's npn13G2 PCells of larger Nx, the wiring-inductance estimate and the plot command |
 | crossings | the configuration of the crossing corners, which includes the sign-off configuration |
-| spice | hand-written passive models (ind_q15, coupler, match_in, match_mid, match_out, e_return), the d_cosim wrapper and the two levels above the cells, gurwave_analog and gurwave |
+| spice | hand-written passive models (ind_q15, coupler, match_in, match_mid, match_out, e_return), the drawn core's wiring estimates (wiring), the d_cosim wrapper and the two levels above the cells, gurwave_analog and gurwave |
 | rtl | the trim logic sar_trim and its d_cosim wrapper |
 | flow | the OpenROAD flow's configuration, SDC, track and routing settings, and the timing session of the routed trim logic |
 | model | the Verilog-A model of gain, noise and match |
