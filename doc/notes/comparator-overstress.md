@@ -66,4 +66,12 @@ Before, the worst pair was M2's or M3's drain against its bulk at every corner. 
 
 The larger inputs kick half and sense harder when x1 and x2 return to vddl at the start of each precharge. half rises by up to 29 mV at fast against 9 mV before. The kick decays through the 1 kohm and 2 pF long before the next evaluation and both inputs see the same source, so the trip point stays within 0.15 mV.
 
-`signoff sim signoff/gurwave.toml cal --corner fast` on the schematics gave 0.16 and 0.29% for bias_error, 0 LSB for trim_agreement and 80.9 cycles for calib_time at -40 and 85 C, 0.13% for bias_error_low_rails, and 4.99% for bias_error_mismatch at its worst (sample 10 of 20). That sample's clocked trim now stops at the DC search's code, 35. The cal bench run by hand for that sample at fast on the old comparator and clock buffer took the trim one code higher, to 4.10%, so the 4.99% is the replica's mismatch and the quantisation at the DC search's own code.
+`signoff sim signoff/gurwave.toml cal` at each corner, with its 20 mismatch samples, on the schematics:
+
+| corner | bias_error | trim_agreement | calib_time | bias_error_low_rails | bias_error_mismatch, worst |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.26 to 0.46% | 0 LSB | 80.2 to 81.0 cycles | 0.26% | 3.99% (sample 10) |
+| slow | 0.21 to 0.35% | 0 LSB | 80.4 to 81.0 cycles | 0.00% | 4.45% (sample 10) |
+| fast | 0.16 to 0.29% | 0 LSB | 80.9 to 81.0 cycles | 0.13% | 4.99% (sample 10) |
+
+At slow and 85 C the transient stopped once under damped trapezoidal integration and finished under gear, as the bench allows. At fast, sample 10's clocked trim now stops at the DC search's code, 35. The cal bench run by hand for that sample at fast on the old comparator and clock buffer took the trim one code higher, to 4.10%, so the 4.99% is the replica's mismatch and the quantisation at the DC search's own code.
