@@ -27,12 +27,14 @@ With x1 fixed, the next highest nodes were inside the NOR set-reset latch. The m
 
 The tail is now 0.5/1 um (was 4/0.13 um) and sets the evaluation current. At fast and -40 C the tail falls only to about 0.3 V, over some 150 ps, and the inputs run near threshold, so they form far less channel charge and form it while they already conduct. x1 and x2 now rise at most 62 mV above vddl (trip bench, fast and -40 C).
 
-The inputs are 16/1 um (were 4/1 um) and the latch pairs M4 to M7 are 2/0.5 um (were 2/0.13 um), for the offset. The kit's threshold mismatch gives 1.4 mV of sigma for the new input pair against 2.8 mV for the old one. A deck of the comparator and clock buffer with the kit's mismatch models at tt and 27 C, ramping sense from 12 mV below half to 12 mV above it at 0.12 mV a cycle, gave these rising trip points:
+The inputs are 16/1 um (were 4/1 um) and the latch pairs M4 to M7 are 2/0.5 um (were 2/0.13 um), for the offset. The kit's threshold mismatch gives 1.4 mV of sigma for the new input pair against 2.8 mV for the old one. A deck of the comparator and clock buffer with the kit's mismatch models at tt and 27 C, ramping sense from 12 mV below half to 12 mV above it at 0.12 mV a cycle, gave these rising trip points against half:
 
 | drawing | samples | sigma | mean | range |
 | --- | --- | --- | --- | --- |
 | before | 32 | 4.26 mV | -0.44 mV | -7.78 to 11.09 mV |
 | after | 100 | 1.42 mV | 0.18 mV | -3.52 to 3.03 mV |
+
+The same deck on this drawing at slow and -40 C read 1.37 mV (mean 0.20 mV) and at fast and 85 C 1.47 mV (mean 0.18 mV), 40 samples each. The deck is not part of the repository, and the trip bench's ramp of 6 mV either side of half is too narrow for the old drawing's offset.
 
 The set-reset latch is now a pair of cross-coupled inverters with long PMOS (0.5/0.26 um) that set and clear override through 1/0.13 um NMOS pull-downs. It has no stacked devices, so no inner node floats, and each StrongARM output still drives only its own inverter.
 
