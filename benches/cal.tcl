@@ -7,12 +7,16 @@ namespace eval cal {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
+# the final operating point, cal_en low at code 33, of fast mismatch sample 11
+# failed every gmin and source stepping at the default reltol and converges at
+# 1e-4
 proc cal::search_deck {} {
     variable root
     join [list \
         "gurwave trim search at dc" \
         ".include [rf::setting SIGNOFF_HEADER]" \
         ".include [rf::netlist]" \
+        ".options reltol=1e-4" \
         ".include $root/spice/gurwave_analog.spice" \
         [rf::fixture] \
         "Rsource rf_in 0 50" "Rmixer rf_out 0 100" \

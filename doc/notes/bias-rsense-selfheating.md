@@ -48,7 +48,13 @@ Rsense of 6 by 128.2 um:
 | fast | 85 C | 0.45 | +0.12% | 37 to 37 | -0.30% to -0.30% |
 | fast | 1.82 V, 85 C | 0.45 | +0.12% | 38 to 38 | +0.12% to +0.12% |
 
-The shift of V(sense) agrees with the device alone at 0.6 V within 0.02% at the new size and 0.07% at the old. Alone, the new device's shift is 0.09 to 0.26% over the three corners at -40, 27 and 85 C. At the new size the shift stays under 0.3%, but it still costs a whole code where the target lies that close above a decision level. At tt and -40 C the DC search kept code 36 with 0.42 mV below half, and the clocked trim dropped it, within the trim_agreement row's 1 LSB. At tt and 27 C, the case of the design review's finding 37 (code 38 and +0.61% with the network off, 36 and -1.22% with it on, at the old size), the clocked trim settled on 38 with Ic1 0.66% above its target (`signoff sim signoff/gurwave.toml cal --corner tt --at temp=27 --samples 0`), while the DC search found 37: at code 38 V(sense) read 0.15 mV above half, against 0.71 mV below it with the old Rsense and the network off (esd bench, tt, 27 C).
+The shift of V(sense) agrees with the device alone at 0.6 V within 0.02% at the new size and 0.07% at the old. Alone, the new device's shift is 0.09 to 0.26% over the three corners at -40, 27 and 85 C.
+
+At the new size the shift stays under 0.3%, but it still costs a whole code where the target lies that close above a decision level. At tt and -40 C the DC search kept code 36 with 0.42 mV below half, and the clocked trim dropped it, within the trim_agreement row's 1 LSB. At tt and 27 C, the case of finding 37 of the design review (code 38 and +0.61% with the network off, 36 and -1.22% with it on, at the old size), the clocked trim settled on 38 with Ic1 0.66% above its target (`signoff sim signoff/gurwave.toml cal --corner tt --at temp=27 --samples 0`). The DC search there found 37, because at code 38 V(sense) read 0.15 mV above half, against 0.71 mV below it with the old Rsense and the network off (esd bench, tt, 27 C).
+
+The larger devices add capacitance. Over the three corners at -40, 27 and 85 C, the comparator's trip point is unchanged at 0.142 mV worst (trip bench), and the reference loop's phase margin fell by about 0.6 degrees to 57.0 degrees at fast and -40 C (refloop bench); the reference units' capacitance is the only change in that loop. The comparator's four series rsil units ahead of sense carry no current and stay 2 um wide.
+
+The mismatch run at fast (`signoff sim signoff/gurwave.toml cal --corner fast`, 20 samples at 85 C, with the network on) keeps bias_error_mismatch: the worst sample is 14, with Ic1 4.70% below its target, against an error of 4.79% for the same sample before the change (CI run of commit 90fd0e9), and every sample has a figure. The network raised Rsense by 0.43 to 0.47 K in those samples. Tt and slow were not run with mismatch.
 
 ## Error budget
 
