@@ -172,7 +172,7 @@ C {lab_pin.sym} -1400 530 0 0 {name=l114 sig_type=std_logic lab=s3}
 C {sg13g2_pr/rsil.sym} -1600 500 0 0 {name=Rs4 w=2u l=60.7u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1600 470 0 1 {name=l115 sig_type=std_logic lab=s3}
 C {lab_pin.sym} -1600 530 0 0 {name=l116 sig_type=std_logic lab=inp_f}
-T {four units drawn like rsense, 850 ohm, which with rsense matches the 1 kohm source of half} -1600 560 0 0 0.2 0.2 {}
+T {four 2 um units, 850 ohm, which with rsense matches the 1 kohm source of half} -1600 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1000 700 0 0 {name=Cs model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} -1000 670 0 1 {name=l117 sig_type=std_logic lab=inp_f}
 C {lab_pin.sym} -1000 730 0 0 {name=l118 sig_type=std_logic lab=vss}
