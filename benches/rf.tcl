@@ -19,7 +19,7 @@ proc rf::setting {name} {
 # off and magic cannot write
 proc rf::netlist {} {
     variable rsense
-    lassign [rsense::heated_netlist [rsense::read_file [setting SIGNOFF_NETLIST]]] rsense text
+    lassign [rsense::heated_netlist [measure::read_text [setting SIGNOFF_NETLIST]]] rsense text
     set path [file join [setting SIGNOFF_DIR] cells_rsense_heated.spice]
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -6,6 +6,17 @@ namespace eval measure {
     variable output stdout
 }
 
+# a whole text file; a missing one fails
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # tables written by ngspice's wrdata with wr_singlescale and wr_vecnames;
 # a complex vector takes two columns of the same name, real then imaginary
 proc measure::read_table {path} {

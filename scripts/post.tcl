@@ -117,13 +117,19 @@ proc post::clock_period {times clock level before} {
     expr {[lindex $edges end] - [lindex $edges end-1]}
 }
 
-proc post::cal {} {
-    set data [table cal.dat]
+# the trim's times in a cal bench table: the logic's half-rail level, reset
+# release, calib_done and the clock period
+proc post::trim_edges {data} {
     set times [measure::column $data time]
     set level [expr {0.5 * [lindex [measure::column $data v(vddl)] end]}]
     set reset [measure::crossing $times [measure::column $data rst_n] $level rise]
     set done [measure::crossing $times [measure::column $data v(calib_done)] $level rise $reset]
-    set period [clock_period $times [measure::column $data v(clk)] $level $done]
+    list $times $level $reset $done [clock_period $times [measure::column $data v(clk)] $level $done]
+}
+
+proc post::cal {} {
+    set data [table cal.dat]
+    lassign [trim_edges $data] times level reset done period
     measure::report calib_cycles [expr {($done - $reset) / $period}]
 
     set rep_c [measure::column $data rep_c]
@@ -181,11 +187,7 @@ proc post::settled {times rep_c collector done} {
 # clock period before cal_en falls
 proc post::rsense_rise {} {
     set data [table cal.dat]
-    set times [measure::column $data time]
-    set level [expr {0.5 * [lindex [measure::column $data v(vddl)] end]}]
-    set reset [measure::crossing $times [measure::column $data rst_n] $level rise]
-    set done [measure::crossing $times [measure::column $data v(calib_done)] $level rise $reset]
-    set period [clock_period $times [measure::column $data v(clk)] $level $done]
+    lassign [trim_edges $data] times level reset done period
     set rise [measure::value_at $times [measure::column $data rsense_rise] [expr {$done - 1.5 * $period}]]
     measure::report rsense_rise_k [checked_rise $rise]
 }
@@ -279,14 +281,7 @@ proc post::release {data} {
 
 proc post::text {name} {
     variable folder
-    set path [file join $folder $name]
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    measure::read_text [file join $folder $name]
 }
 
 # highest voltage across two terminals of an sg13_lv device in the comparator

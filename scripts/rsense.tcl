@@ -2,17 +2,9 @@
 # each drawing, so rsense is found by its nets: the one rsil of lna_core with
 # a terminal on sense
 
-namespace eval rsense {}
+source [file join [file dirname [info script]] measure.tcl]
 
-proc rsense::read_file {path} {
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace eval rsense {}
 
 proc rsense::exactly_one {found where} {
     if {[llength $found] != 1} {
@@ -88,7 +80,7 @@ proc rsense::main {arguments} {
     }
     lassign $arguments listing instance net script
     file delete $script
-    set command [alter_command [read_file $listing] $instance $net]
+    set command [alter_command [measure::read_text $listing] $instance $net]
     set channel [open $script w]
     puts $channel [join [list "*ng_script" ".control" $command "echo \"rsense: $command\"" ".endc"] "\n"]
     close $channel

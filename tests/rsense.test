@@ -7,7 +7,7 @@ source [file join $here .. scripts rsense.tcl]
 
 proc case {name} {
     global cases
-    rsense::read_file [file join $cases $name]
+    measure::read_text [file join $cases $name]
 }
 
 proc heated_lines {text} {
@@ -71,7 +71,7 @@ test listing-garbled {a listing cut before the model names fails} -body {
 test script-written {the script holds the alter between control lines} -body {
     set script [file join [temporaryDirectory] rsense.cmd]
     rsense::main [list [file join $cases listing.txt] xa.xcore xa.sense $script]
-    lrange [split [rsense::read_file $script] "\n"] 0 2
+    lrange [split [measure::read_text $script] "\n"] 0 2
 } -result {*ng_script .control {alter @n.xa.xcore.x103.nr1[sw_et]=1}}
 
 test script-stale {a failed search leaves no script behind} -body {
