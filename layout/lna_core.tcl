@@ -307,7 +307,8 @@ proc cascode {x y nx side emitter_x line_net emitter_net collector_net return_ne
     } else {
         # the pcell's own metal2 strip already joins the emitters; a metal3 strap over it
         # would only add capacitance to the node
-        pin $line_net metal2 [expr {min($emitter_x, $line_end)}] [expr {$y - 0.25}] $line_end [expr {$y + 0.25}]
+        # 1.5 um wide, since at 0.5 um the line was 3 ohm in series with the cascode's emitter
+        pin $line_net metal2 [expr {min($emitter_x, $line_end)}] [expr {$y - 0.75}] $line_end [expr {$y + 0.75}]
         if {$split} {
             pin $emitter_net metal2 $first [expr {$y - 0.25}] [expr {$first + 0.6}] [expr {$y + 0.25}]
         }
@@ -560,7 +561,7 @@ set reach [dict get $q1 reach]
 # first-stage lines and pins
 set b1_x [expr {$cx - $reach - 4.0}]
 # wide base lines, for less series inductance in the input match
-bus [dict get $q1 b1] [expr {$b1_x - 1.0}] [expr {$cx + $reach}] $b1_x metal3 0.5 1.0
+bus [dict get $q1 b1] [expr {$b1_x - 1.0}] [expr {$cx + $reach}] $b1_x metal3 0.8 1.0
 bus [dict get $q1 replica_collector] -3.1 [expr {$cx + $reach}] -2.6 metal3
 bus [dict get $q1 vb] -1.4 [expr {$cx + $reach}] -1.0 metal3
 erep_return [dict get $q1 erep] [expr {$cx + $reach + 4.2}]

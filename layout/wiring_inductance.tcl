@@ -33,17 +33,32 @@ proc ph {henry} {
 
 # a feed as segments {length width thickness share far}: share is the part of the block's
 # current that the segment carries, and far marks the path to the farthest unit; the lumped
-# value weighs each segment by its share squared (stored energy), mutual terms left out
+# values weigh each segment by its share squared (stored energy, dissipated power), mutual terms
+# left out
 proc feed {name segments} {
     set lumped 0.0
     set far 0.0
+    set ohms 0.0
     foreach segment $segments {
         lassign $segment length width thickness share on_path
         set henry [bar $length $width $thickness]
         set lumped [expr {$lumped + $henry * $share * $share}]
+        set ohms [expr {$ohms + [sheet $thickness] * $length / $width * $share * $share}]
         if {$on_path} {set far [expr {$far + $henry}]}
     }
-    puts [format "%-16s farthest unit %6s pH, lumped %6s pH" $name [ph $far] [ph $lumped]]
+    puts [format "%-16s farthest unit %6s pH, lumped %6s pH, %5.3f ohm" $name [ph $far] [ph $lumped] $ohms]
+}
+
+# typical sheet resistance (ohm) of a layer known by its thickness; the via stacks, drawn as
+# bars 2 um thick or less than a micron and a half wide, are left out
+proc sheet {thickness} {
+    switch -- $thickness {
+        0.42 {return 0.110}
+        0.49 {return 0.088}
+        2.0 {return 0.018}
+        3.0 {return 0.011}
+        default {return 0.0}
+    }
 }
 
 # layer thicknesses (um)
@@ -55,7 +70,7 @@ set tm1 2.0
 set tm2 3.0
 
 # width of the first stage's base lines
-set b1_w 1.0
+set b1_w 1.6
 
 # lengths and widths as drawn by layout/lna_core.tcl; every block is symmetric about its port,
 # so the halves not listed add the same again, which the shares and counts below include
@@ -91,11 +106,11 @@ for {set k 0} {$k < 12} {incr k} {
 }
 feed "q1 base" $b1
 
-# q1_collector: one metal2 line, 0.5 um wide, from qc1's emitter strip 4.4 um to the first pair of
+# q1_collector: one metal2 line, 1.5 um wide, from qc1's emitter strip 4.4 um to the first pair of
 # units and 8.4 um between pairs, and 1.8 um metal1 stubs
-set q1c [list [list 4.4 0.5 $m2 1.0 1]]
+set q1c [list [list 4.4 1.5 $m2 1.0 1]]
 foreach left {5 4 3 2 1} {
-    lappend q1c [list 8.4 0.5 $m2 [expr {$left / 6.0}] 1]
+    lappend q1c [list 8.4 1.5 $m2 [expr {$left / 6.0}] 1]
 }
 for {set k 0} {$k < 12} {incr k} {
     lappend q1c [list 1.8 0.4 $m1 [expr {1 / 12.0}] [expr {$k == 0}]]

@@ -13,7 +13,7 @@ XC1 iso b1_match cap_cmim w=18.204u l=18.204u
 X1 b1_match vb ind_q15 l=110p
 
 * base wiring of the drawn core
-X2 b1_match b1 wire l=7.2p r=0.1
+X2 b1_match b1 wire l=6.5p r=0.69
 
 * vb decoupling, 5 pf
 * the bias dac feeds vb through its own rc, so this cap also sets that

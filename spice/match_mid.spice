@@ -16,7 +16,7 @@ X2 b2_match b2_return ind_q15 l=390p
 XC3 b2_return vss cap_cmim w=36.462u l=36.462u
 
 * base wiring of the drawn core
-X3 b2_match b2 wire l=14.3p r=0.2
+X3 b2_match b2 wire l=14.3p r=3.56
 
 * isolation from vb, 500 ohm
 * the second stage's base return must not share vb's decoupling with q1,

@@ -14,13 +14,13 @@ XR1 mid b Rparasitic R={r}
 + casr_return sense_return vss
 
 * collector lines into the cascodes' emitter strips
-X1 q1_collector qc1_emitter wire l=13.1p r=0.5
-X2 q2_collector qc2_emitter wire l=15.9p r=1.0
+X1 q1_collector qc1_emitter wire l=9.6p r=1.05
+X2 q2_collector qc2_emitter wire l=15.9p r=1.87
 
 * cascode base decoupling, from the base through its plate to the return pin and on to ground
-X3 cas1_return vss wire l=9.4p r=0.05
-X4 cas2_return vss wire l=9.4p r=0.05
-X5 casr_return vss wire l=9.4p r=0.05
+X3 cas1_return vss wire l=9.4p r=0.08
+X4 cas2_return vss wire l=9.4p r=0.08
+X5 casr_return vss wire l=9.4p r=0.08
 
 * rsense's foot to the reference's ground, with the divider's foot tied to it: 0.11 ohm drawn
 * in the core and the 0.4 ohm within which the level above must hold the rest

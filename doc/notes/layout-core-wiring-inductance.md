@@ -2,16 +2,18 @@
 
 Magic extracts no inductance, so the inductance of the drawn wiring is estimated from its lengths and widths and stands in the simulated netlist. Each straight piece is taken as a bar of uniform current density, and its partial self-inductance is the mean mutual inductance of 40 parallel filaments across its width, by Grover's formula for two filaments, M = (mu0 / 2 pi) (l ln((l + sqrt(l^2 + d^2)) / d) - sqrt(l^2 + d^2) + d), where each filament's own term uses the geometric mean distance 0.2235 (w + t). Mutual terms between pieces are left out. A feed to many units is reduced to one lumped value by weighting each piece with the square of the share of the current that it carries, which keeps the stored energy. `tclsh layout/wiring_inductance.tcl` holds the pieces as drawn and prints the values below, with the DC resistance of the trim's return paths.
 
-| Wiring | Farthest unit to the port | Lumped, in the netlist | Where it stands |
-|---|---|---|---|
-| Q1 emitter to e1, through the bypass and the Metal5 plane | 28.6 pH | 3.8 pH | e_return, after the 4 pH degeneration |
-| Q1 base from b1 | 35.0 pH | 7.2 pH | match_in, ahead of b1 |
-| Q1 collector line to QC1's emitter | 36.9 pH | 13.1 pH | between the pins q1_collector and qc1_emitter |
-| Replica emitter to erep (no signal) | 75.3 pH | 9.1 pH | e_return, after the replica's 4 pH |
-| Q2 emitter to e2 | 10.0 pH | 4.4 pH | e_return, after the 13 pH degeneration |
-| Q2 base from b2 | 36.0 pH | 14.3 pH | match_mid, ahead of b2 |
-| Q2 collector lines to QC2's emitter | 44.5 pH | 15.9 pH | between the pins q2_collector and qc2_emitter |
-| Each cascode base through its strap and decoupling to the return pin | 11.1 pH | 9.4 pH | between each cascode's return pin and vss |
+| Wiring | Farthest unit to the port | Lumped, in the netlist | Resistance, in the netlist | Where it stands |
+|---|---|---|---|---|
+| Q1 emitter to e1, through the bypass and the Metal5 plane | 28.6 pH | 3.8 pH | 0.03 ohm | e_return, after the 4 pH degeneration |
+| Q1 base from b1 | 31.0 pH | 6.5 pH | 0.69 ohm | match_in, ahead of b1 |
+| Q1 collector line to QC1's emitter | 27.4 pH | 9.6 pH | 1.05 ohm | between the pins q1_collector and qc1_emitter |
+| Replica emitter to erep (no signal) | 75.3 pH | 9.1 pH | 0.51 ohm (below) | e_return, after the replica's 4 pH |
+| Q2 emitter to e2 | 10.0 pH | 4.4 pH | 0.06 ohm | e_return, after the 13 pH degeneration |
+| Q2 base from b2 | 36.0 pH | 14.3 pH | 3.56 ohm | match_mid, ahead of b2 |
+| Q2 collector lines to QC2's emitter | 44.5 pH | 15.9 pH | 1.87 ohm | between the pins q2_collector and qc2_emitter |
+| Each cascode base through its strap and decoupling to the return pin | 11.1 pH | 9.4 pH | 0.08 ohm | between each cascode's return pin and vss |
+
+The resistance of a feed is weighted like its inductance, by the square of each piece's share of the current, which keeps the dissipated power. Magic extracts no wiring resistance here either, so before these stand-ins no bench saw it. With them the noise figure at slow and 85 C rose from 7.57 to 7.96 dB (noise bench, slow corner), most of it from the Q1 collector line, then 0.5 um wide and 3.07 ohm, and the b1 lines. The collector line is now 1.5 um wide and the b1 lines 1.6 um, which took the figure to 7.88 dB.
 
 Every value stands in the netlist through one model, `wire` in spice/wiring.spice, which is the estimate's inductance in series with the kit's metal resistor. The parameter wiring_scale multiplies every estimate at once, and the rf bench's doubled variant sets it to 2 (benches/rf.tcl, bench sparam_doubled of the crossing configuration). No net inside the core is left without a stand-in. The collector lines between Q1 and QC1 and between Q2 and QC2 lie inside the core, so each is drawn as two pins a micron apart, the line's end and the cascode's emitter strip, and the level above joins them. Its estimate is the line's own, from the farthest unit to the pin, and the join itself adds under 1 pH. The same holds for each cascode base's decoupling, whose bottom plates are a pin of their own. A series element anywhere in that loop sets the same base impedance, so the strap from the base to the plates is counted in the return's stand-in.
 
