@@ -10,4 +10,4 @@ The failure is Q1's and the replica's self-heating: the same failing point conve
 
 ## Fix
 
-The cascode gate bias takes 20 DAC units, a third of the reference current, through an NMOS mirror, below a diode of 20 units and an rsil of about 5 kohm. With it no operating point failed in 196 points from scratch (codes 32 to 45 at 2.0 and 2.1 V at tt, fast at 85 C and fast at -40 C, and at 1.75 to 2.1 V at slow devices with fast passives and at slow, both at -40 C), nor in any run of the supply, refloop, cal and chain benches since.
+The cascode gate bias takes 20 DAC units, a third of the reference current, through an NMOS mirror, below a diode of 20 units and an rsil of about 5 kohm. With it no operating point failed in 196 points from scratch (codes 32 to 45 at 2.0 and 2.1 V at tt, fast at 85 C and fast at -40 C, and at 1.75 to 2.1 V at slow devices with fast passives and at slow, both at -40 C), nor in any run of the supply, refloop, cal and chain benches since. That design, attempt 5 of the note on the supply crossing, was not kept, because the mismatch row missed with it.
