@@ -7,6 +7,11 @@ lna_core between its passive networks, 50 ohm ports, first stage at the target c
 .include $ROOT/spice/e_return.spice
 .include $ROOT/spice/wiring.spice
 
+* a 10 gohm shunt at every node and the operating point by gmin stepping from
+* the start, as in every deck of gurwave; without them the search's operating
+* point at slow and 85 c fell through to a transient one that did not finish
+.options rshunt=1e10 noopiter
+
 * rail through 0.2 ohm
 Vcc vcc_s 0 {vdd}
 Rcc vcc_s vcc 0.2
