@@ -15,4 +15,4 @@ The chain's remaining time is mostly in the tone window, where a pulse source fo
 
 ## Run time now
 
-With the shunt and gmin stepping, damped trapezoidal integration in the cal transient and trapezoidal integration in the chain, the whole CI run on a clean clone took 28 minutes for commit 6a09c93 (while three other jobs shared the machine) and 27 minutes for commit 90fd0e9, which added the model, logic and flow benches and the three faults' runs. The sign-off of gurwave's rows took 1524 s of it, most of it in the 67 cal transients.
+With the shunt and gmin stepping, damped trapezoidal integration in the cal transient and trapezoidal integration in the chain, the whole CI run on a clean clone took 28 minutes for commit 6a09c93 (while three other jobs shared the machine) and 27 minutes for commit 90fd0e9, which added the model, logic and flow benches and the three faults' runs, and 20 minutes for commit 5e08c4b, with the core redrawn and its wiring in the netlist. The sign-off of gurwave's rows took 1524 s of it, most of it in the 67 cal transients.
