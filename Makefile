@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_trim_cosim.vvp
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
-.PHONY: all netlists logic layout layout-png test main signoff crossings flow datasheet model model-sweep model-codes clean
+.PHONY: all netlists logic layout layout-png test main signoff crossings flow datasheet model model-sweep model-codes esd-record clean
 
 all: netlists logic layout model
 
@@ -71,6 +71,10 @@ flow:
 # outside ci, recorded with its failures
 crossings: all
 	tclsh scripts/crossings.tcl doc/crossings.md
+
+# outside ci, the hbm and cdm discharges with their failures
+esd-record: all
+	tclsh scripts/esd_record.tcl doc/esd_record.md
 
 model-sweep: all
 	tclsh scripts/model_sweep.tcl doc/model_sweep.md
