@@ -81,10 +81,8 @@ proc discharge::instance_nets {statements subckt ports} {
 # probe at every port of the coupler but its ground, and with secondary the kit's
 # smallest esd diode pair at the first base (the header's diode corner brings their
 # library); returns the text and the nets read
-proc discharge::analog_copy {cells secondary} {
-    variable root
+proc discharge::analog_copy {path cells secondary} {
     variable probes
-    set path [file join $root spice gurwave_analog.spice]
     set lines [split [measure::read_text $path] "\n"]
     set groups [statements $lines]
 
@@ -164,6 +162,11 @@ proc discharge::analog_copy {cells secondary} {
     list [join $lines "\n"] $nets
 }
 
+proc discharge::analog_path {} {
+    variable root
+    file join $root spice gurwave_analog.spice
+}
+
 proc discharge::write {name text} {
     set path [file join [rf::setting SIGNOFF_DIR] $name]
     set channel [open $path w]
@@ -196,7 +199,8 @@ proc discharge::tester {event} {
         hbm {
             return {
 * 100 pf charged to 2 kv, as an uncharged 100 pf behind a 2 kv step
-* the relay's closing is the step's 0.1 ns rise
+* the relay's closing is the step's 0.1 ns rise; the thesis gives no value for the
+* stray and board capacitances, so 1 pf and 10 pf are this project's
 Vhbm hbm_charge 0 pwl(0 0 0.1n 2k)
 Chbm hbm_charge hbm_body 100p
 Rhbm hbm_body hbm_series 1.5k
@@ -222,9 +226,8 @@ proc discharge::transient {event} {
 }
 
 proc discharge::deck {event powered secondary} {
-    variable root
     set cells [measure::read_text [rf::setting SIGNOFF_NETLIST]]
-    lassign [analog_copy $cells $secondary] text nets
+    lassign [analog_copy [analog_path] $cells $secondary] text nets
     set analog [write gurwave_analog_probed.spice $text]
     set pad [dict get $nets pad]
     set base xa.[dict get $nets base]
@@ -257,7 +260,7 @@ proc discharge::deck {event powered secondary} {
 # the noise bench's deck on the copy with the diode pair at the first base
 proc discharge::noise_deck {} {
     set cells [measure::read_text [rf::setting SIGNOFF_NETLIST]]
-    lassign [analog_copy $cells 1] text nets
+    lassign [analog_copy [analog_path] $cells 1] text nets
     set analog [write gurwave_analog_secondary.spice $text]
     set deck [rf::deck noise]
     set original ".include $rf::root/spice/gurwave_analog.spice"

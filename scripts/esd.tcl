@@ -90,7 +90,8 @@ proc esd::figures {table} {
     lappend figures base_bias_v $base_bias base_rise_v [expr {$high - $base_bias}] base_fall_v [expr {$low - $base_bias}]
     set vbe_bias [lindex $vbe 0]
     lassign [extremes $time $vbe -1e30 1e30] high high_at low low_at
-    lappend figures vbe_bias_v $vbe_bias vbe_max_v $high vbe_max_ns [expr {$high_at * 1e9}] vbe_min_v $low vbe_min_ns [expr {$low_at * 1e9}]
+    lappend figures vbe_bias_v $vbe_bias vbe_rise_v [expr {$high - $vbe_bias}] vbe_rise_ns [expr {$high_at * 1e9}] \
+        vbe_fall_v [expr {$low - $vbe_bias}] vbe_fall_ns [expr {$low_at * 1e9}]
 
     set start [lindex $time 0]
     lassign [peak $time $iso_v $start [expr {$start + $edge_window}]] value at

@@ -26,7 +26,7 @@ namespace eval esd {
     }
     variable discharge_figures {
         tester_peak_a tester_peak_ns pad_peak_v pad_peak_ns base_bias_v base_rise_v base_fall_v
-        vbe_bias_v vbe_max_v vbe_max_ns vbe_min_v vbe_min_ns iso_edge_v iso_edge_ns
+        vbe_bias_v vbe_rise_v vbe_rise_ns vbe_fall_v vbe_fall_ns iso_edge_v iso_edge_ns
         iso_near_peak_v iso_near_peak_ns rf_in_port_peak_a rf_in_port_peak_ns thru_port_peak_a
         thru_port_peak_ns cpl_port_peak_a cpl_port_peak_ns iso_port_peak_a iso_port_peak_ns
     }
@@ -157,7 +157,7 @@ proc esd::discharge_rows {bench corner temperature run} {
         [at [amperes $tester_peak_a] $tester_peak_ns] \
         [at [volts $pad_peak_v] $pad_peak_ns] \
         "[volts $base_bias_v], [volts $base_rise_v] / [volts $base_fall_v]" \
-        "[volts $vbe_bias_v], [at [volts $vbe_max_v] $vbe_max_ns] / [at [volts $vbe_min_v] $vbe_min_ns]" \
+        "[volts $vbe_bias_v], [at [volts $vbe_rise_v] $vbe_rise_ns] / [at [volts $vbe_fall_v] $vbe_fall_ns]" \
         [at [volts $iso_edge_v] $iso_edge_ns] \
         [at [volts $iso_near_peak_v] $iso_near_peak_ns]]
     set currents {}
@@ -209,13 +209,13 @@ proc esd::write_record {record runs} {
     set channel [open $record w]
     puts $channel "# HBM and CDM record\n"
     puts $channel "Written by `make esd-record` (tclsh scripts/esd_record.tcl $record), a generated file. Each discharge into rf_in is a transient of the whole analog circuit, gurwave_analog on transistors with lna_core extracted from its drawing and the other blocks from their schematics, run by `signoff sim` on records/gurwave_esd.toml (benches/discharge.tcl). The HBM event is the 2 kV network of a human-body-model tester with its parasitics, run for 40 ns with a 10 ps step, with the rails down (every supply at 0 V through its source resistance) and up (at the trim code of the rf benches' DC search, cal_en low). The CDM-like event is a 5 A current pulse with a rising time constant of 170 ps, run for 3 ns with a 0.5 ps step with the rails down. The element values, their sources and what the record leaves out are given in the note on the ESD record (doc/notes/esd-record.md). No row judges these figures.\n"
-    puts $channel "Currents are read through zero-volt probes at the coupler's ports in the bench's copy of the analog netlist, positive from the pad into line a and out of the coupler at every other port. Q1's Vbe is b1 less e1, so it holds the ballast's drop. Each peak is the extreme of larger magnitude, with its sign. The isolated port is read over the first ns and over the span in which the tester's current is within 10% of its peak. A run that did not finish is listed as such.\n"
+    puts $channel "Currents are read through zero-volt probes at the coupler's ports in the bench's copy of the analog netlist, positive from the pad into line a and out of the coupler at every other port. Q1's Vbe is b1 less e1, so it holds the ballast's drop, and its rise and fall, like b1's, are taken from its value at the operating point. Each peak is the extreme of larger magnitude, with its sign. The isolated port is read over the first ns and over the span in which the tester's current is within 10% of its peak. A run that did not finish is listed as such.\n"
     set ended [records::ended $folder]
     if {$ended ne ""} {
         puts $channel "$ended\n"
     }
     puts $channel "## Voltages\n"
-    puts $channel "| Event | Rails | Corner | Temperature | Code | Tester current | Pad, V(rf_in) | b1: bias, rise / fall | Q1 Vbe: bias, highest / lowest | iso, first ns | iso, near the current's peak |"
+    puts $channel "| Event | Rails | Corner | Temperature | Code | Tester current | Pad, V(rf_in) | b1: bias, rise / fall | Q1 Vbe: bias, rise / fall | iso, first ns | iso, near the current's peak |"
     puts $channel "|---|---|---|---|---|---|---|---|---|---|---|"
     puts $channel [join $voltage_rows "\n"]
     puts $channel "\n## Currents\n"

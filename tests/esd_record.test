@@ -18,11 +18,11 @@ proc rounded {pairs} {
 test figures-known {every figure of a known waveform, the pad's negative peak larger than its positive one} -body {
     set figures [esd::figures [measure::read_table [case_path wave.dat]]]
     set result {}
-    foreach name {tester_peak_a tester_peak_ns pad_peak_v pad_peak_ns base_bias_v base_rise_v base_fall_v vbe_bias_v vbe_max_v vbe_max_ns vbe_min_v vbe_min_ns cpl_port_peak_a cpl_port_peak_ns thru_port_peak_a} {
+    foreach name {tester_peak_a tester_peak_ns pad_peak_v pad_peak_ns base_bias_v base_rise_v base_fall_v vbe_bias_v vbe_rise_v vbe_rise_ns vbe_fall_v vbe_fall_ns cpl_port_peak_a cpl_port_peak_ns thru_port_peak_a} {
         lappend result $name [format %.6g [dict get $figures $name]]
     }
     set result
-} -result {tester_peak_a 1 tester_peak_ns 12 pad_peak_v -0.8 pad_peak_ns 10 base_bias_v 1 base_rise_v 0.2 base_fall_v -0.3 vbe_bias_v 0.8 vbe_max_v 1 vbe_max_ns 5 vbe_min_v 0.6 vbe_min_ns 12 cpl_port_peak_a -0.002 cpl_port_peak_ns 5 thru_port_peak_a 0.9}
+} -result {tester_peak_a 1 tester_peak_ns 12 pad_peak_v -0.8 pad_peak_ns 10 base_bias_v 1 base_rise_v 0.2 base_fall_v -0.3 vbe_bias_v 0.8 vbe_rise_v 0.2 vbe_rise_ns 5 vbe_fall_v -0.2 vbe_fall_ns 12 cpl_port_peak_a -0.002 cpl_port_peak_ns 5 thru_port_peak_a 0.9}
 
 test figures-windows {the isolated port over the first ns and near the current's peak, a larger value outside both} -body {
     set figures [esd::figures [measure::read_table [case_path wave.dat]]]

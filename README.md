@@ -77,6 +77,7 @@ The project needs the `signoff` command of this machine, which runs every bench 
 | `make test` | Builds everything and runs the measurement tests (tclsh tests/all.tcl); .ci/run calls it |
 | `make signoff` | Builds everything and runs `signoff run signoff/gurwave.toml` |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of crossings/gurwave_crossings.toml, and the supply crossing and the rf bench with every wiring estimate of lna_core doubled at the lock's corners, and records the result, failures too, in doc/crossings.md (outside CI) |
+| `make esd-record` | Runs the 2 kV HBM discharge into rf_in with the rails down and up and a 5 A CDM-like pulse with the rails down, on the whole analog circuit at tt and 27 C and at slow and 85 and -40 C, with a diode pair at b1 as an estimate of a secondary protection, and records the result, failures too, in doc/esd_record.md (outside CI, about 3 minutes) |
 | `make layout-png` | Plots the drawn lna_core into doc/lna_core_layout.png with KLayout |
 | `make flow` | Runs the trim logic through the stock OpenROAD flow into build/flow and prints its slack, route violations and logic power (about a minute on one core) |
 | `make datasheet` | Writes the datasheet's tables (doc/datasheet_figures.rst, doc/datasheet_supply.rst), the README's results table (doc/results.md) and the plots in doc/plots from the last whole run of signoff/gurwave.toml; `RUN="..."` names that run |
