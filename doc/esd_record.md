@@ -4,7 +4,7 @@ Written by `make esd-record` (tclsh scripts/esd_record.tcl doc/esd_record.md), a
 
 Currents are read through zero-volt probes at the coupler's ports in the bench's copy of the analog netlist, positive from the pad into line a and out of the coupler at every other port. Q1's Vbe is b1 less e1, so it holds the ballast's drop, and its rise and fall, like b1's, are taken from its value at the operating point. Each peak is the extreme of larger magnitude, with its sign. The isolated port is read over the first ns and over the span in which the tester's current is within 10% of its peak. A run that did not finish is listed as such.
 
-The last of these runs ended at 2026-12-23 15:53 UTC.
+The last of these runs ended at 2026-12-23 15:59 UTC.
 
 ## Voltages
 
