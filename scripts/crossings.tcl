@@ -138,9 +138,7 @@ proc crossings::main {record selected} {
     puts $channel "| slow_devices_fast_passives | ss, HBT wcs | bcs | -40 C | 1.9 V, 1.14 V |"
     puts $channel "| fast_devices_slow_passives | ff, HBT bcs | wcs | 85 C | 1.9 V, 1.14 V |"
     puts $channel "| tt, slow, fast | the lock's corners | | -40, 27 and 85 C | supply bench only |\n"
-    puts $channel "| Bench | Corner | Verdict | Figures | Rows |"
-    puts $channel "|---|---|---|---|---|"
-    puts $channel [join $lines "\n"]
+    puts $channel [records::table {Bench Corner Verdict Figures Rows} $lines]
     puts $channel "\n$misses of [llength $lines] runs missed a row or did not run."
     close $channel
     return $misses

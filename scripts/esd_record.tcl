@@ -215,22 +215,14 @@ proc esd::write_record {record runs} {
         puts $channel "$ended\n"
     }
     puts $channel "## Voltages\n"
-    puts $channel "| Event | Rails | Corner | Temperature | Code | Tester current | Pad, V(rf_in) | b1: bias, rise / fall | Q1 Vbe: bias, rise / fall | iso, first ns | iso, near the current's peak |"
-    puts $channel "|---|---|---|---|---|---|---|---|---|---|---|"
-    puts $channel [join $voltage_rows "\n"]
+    puts $channel [records::table {Event Rails Corner Temperature Code {Tester current} {Pad, V(rf_in)} {b1: bias, rise / fall} {Q1 Vbe: bias, rise / fall} {iso, first ns} {iso, near the current's peak}} $voltage_rows]
     puts $channel "\n## Currents\n"
-    puts $channel "| Event | Rails | Corner | Temperature | Line a at rf_in | Through short | Coupled short | Line b at iso |"
-    puts $channel "|---|---|---|---|---|---|---|---|"
-    puts $channel [join $current_rows "\n"]
+    puts $channel [records::table {Event Rails Corner Temperature {Line a at rf_in} {Through short} {Coupled short} {Line b at iso}} $current_rows]
     puts $channel "\n## Secondary protection\n"
     puts $channel "The CDM-like rows with the diode pair at b1 put the kit's diodevdd_2kv from b1 to vcc and diodevss_2kv from vss to b1, its smallest ESD cells (about 30 fF each at 0 V), on a copy of the analog netlist made by the bench, with match_in as drawn. The noise figure below is the highest from 57 to 64 GHz, from the noise bench and from the same bench on that copy (bench noise_secondary). ${cost}This is an estimate for a note, not a change of the product.\n"
-    puts $channel "| Netlist | Corner | Temperature | Code | Noise figure |"
-    puts $channel "|---|---|---|---|---|"
-    puts $channel [join $noise_rows "\n"]
+    puts $channel [records::table {Netlist Corner Temperature Code {Noise figure}} $noise_rows]
     puts $channel "\n## Runs\n"
-    puts $channel "| Bench | Corner | Temperature | Command | Status |"
-    puts $channel "|---|---|---|---|---|"
-    puts $channel [join $run_rows "\n"]
+    puts $channel [records::table {Bench Corner Temperature Command Status} $run_rows]
     puts $channel "\n$unfinished of [llength $run_rows] runs did not finish."
     close $channel
     return $unfinished

@@ -152,9 +152,7 @@ proc model_sweep::main {record record_only} {
         puts $channel "$ended\n"
     }
     puts $channel "## Agreement\n"
-    puts $channel "| Corner | Temperature | Code | Model S21 at 60.5 GHz (dB) | Transistor S21 at 60.5 GHz (dB) | S21 difference (dB) | Lowest model S21 (dB) | Highest model NF (dB) | Largest NF difference (dB) | Largest S11 difference (dB) | Largest S22 difference (dB) | Verdict |"
-    puts $channel "|---|---|---|---|---|---|---|---|---|---|---|---|"
-    puts $channel [join $summary "\n"]
+    puts $channel [records::table {Corner Temperature Code {Model S21 at 60.5 GHz (dB)} {Transistor S21 at 60.5 GHz (dB)} {S21 difference (dB)} {Lowest model S21 (dB)} {Highest model NF (dB)} {Largest NF difference (dB)} {Largest S11 difference (dB)} {Largest S22 difference (dB)} Verdict} $summary]
     puts $channel "\n$misses of [llength $summary] runs missed a row or did not run.\n"
     puts $channel "## Responses of the fitted model"
     puts $channel [join $responses "\n"]

@@ -29,3 +29,9 @@ proc records::ended {folder} {
     set last [lindex [lsort -integer $times] end]
     return "The last of these runs ended at [clock format $last -format {%Y-%m-%d %H:%M} -gmt 1] UTC."
 }
+
+# a markdown table: the header row, its rule and one line a row
+proc records::table {columns rows} {
+    set rule "|[string repeat ---| [llength $columns]]"
+    return "| [join $columns { | }] |\n$rule\n[join $rows \n]"
+}

@@ -41,4 +41,8 @@ test read-missing {a run whose log is missing did not run} -body {
     lindex [crossings::read_run sparam slow_cold] 0
 } -result {did not run}
 
+test records-table {a record's table has its header, one rule a column and one line a row} -body {
+    records::table {Bench {Corner name}} {{| a | b |} {| c | d |}}
+} -result "| Bench | Corner name |\n|---|---|\n| a | b |\n| c | d |"
+
 cleanupTests
