@@ -1,17 +1,34 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/cal.tcl, from the project's root under signoff
+# usage: tclsh benches/cal.tcl ?ramp|held?, from the project's root under signoff
+#   ramp: both rails ramp in 100 ns to the corner's own and the trim runs there
+#   held: both rails rise in 1 us to SIGNOFF_HOLD_VDD and SIGNOFF_HOLD_VDDL, the
+#         trim runs there, and then the rails rise to the corner's own
 
 source [file join [file dirname [info script]] rf.tcl]
 
 namespace eval cal {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # held rails: the trim must end before the rails leave their hold levels
+    variable raise_start 4e-6
+    variable raise_end 4.5e-6
+    variable stop {ramp 3u held 5.2u}
+}
+
+# the rail levels that the held case trims at
+proc cal::held_rails {} {
+    list [rf::setting SIGNOFF_HOLD_VDD] [rf::setting SIGNOFF_HOLD_VDDL]
 }
 
 # the final operating point, cal_en low at code 33, of fast mismatch sample 11
 # failed every gmin and source stepping at the default reltol and converges at
 # 1e-4
-proc cal::search_deck {} {
+proc cal::search_deck {mode} {
     variable root
+    set rails {}
+    if {$mode eq "held"} {
+        lassign [held_rails] vdd vddl
+        set rails [list "alterparam vdd=$vdd" "alterparam vddl=$vddl"]
+    }
     join [list \
         "gurwave trim search at dc" \
         ".include [rf::setting SIGNOFF_HEADER]" \
@@ -20,21 +37,16 @@ proc cal::search_deck {} {
         ".include $root/spice/gurwave_analog.spice" \
         [rf::fixture] \
         "Rsource rf_in 0 50" "Rmixer rf_out 0 100" \
-        ".control" [rf::search] ".endc" ".end"] "\n"
+        ".control" {*}$rails [rf::search] ".endc" ".end"] "\n"
 }
 
-proc cal::transient_deck {method} {
-    variable root
-    set ic1 [join [lmap unit {1 2 3 4 5 6 7 8 9 10 11 12} {
-        format "@q.xdut.xanalog.xcore.xq1_%d.qnpn13g2\[ic\]" $unit
-    }] " + "]
-    set deck [join [list \
-        "gurwave trim after a 100 ns ramp, rf port terminated" \
-        ".include [rf::setting SIGNOFF_HEADER]" \
-        ".include [rf::netlist]" \
-        ".include $root/spice/gurwave.spice" \
-        {.model sar_trim_vvp d_cosim simulation="ivlng" sim_args=["./sar_trim_cosim.vvp"]} \
-        {
+# the rails, vref, the clock and the logic pins' loads of each mode
+proc cal::drive {mode} {
+    variable raise_start
+    variable raise_end
+    switch -- $mode {
+        ramp {
+            return [join [list {
 * rails ramp in 100 ns through 0.2 ohm, vref steady behind 10 ohm
 Vcc vcc_s 0 pwl(0 0 100n {vdd})
 Rcc vcc_s vcc 0.2
@@ -46,12 +58,55 @@ Rref vref_s vref 10
 * 50 mhz clock, vddl swing, 100 ps edges, 50 ohm source
 Vclk clk_s 0 pulse(0 {vddl} 10n 100p 100p 9.9n 20n)
 Rclk clk_s clk 50
+} [rf::pin_loads]] ""]
+        }
+        held {
+            lassign [held_rails] vdd vddl
+            set cells [file join [rf::setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+            set loads {}
+            foreach pin {calib_done code_out5 code_out4 code_out3 code_out2 code_out1 code_out0} {
+                lappend loads "Xload_$pin ${pin}_load $pin vddl 0 sg13g2_inv_1"
+            }
+            return [join [list \
+                ".include $cells" \
+                "* rails rise in 1 us through 0.2 ohm to the levels where a slow ramp" \
+                "* releases the reset, hold there for the trim, then rise to the corner's own" \
+                "Vcc vcc_s 0 pwl(0 0 1u $vdd $raise_start $vdd $raise_end {vdd})" \
+                "Rcc vcc_s vcc 0.2" \
+                "Vdl vddl_s 0 pwl(0 0 1u $vddl $raise_start $vddl $raise_end {vddl})" \
+                "Rdl vddl_s vddl 0.2" \
+                "Vref vref_s 0 1.2" \
+                "Rref vref_s vref 10" \
+                "* 50 mhz clock from a kit buffer on vddl, its input at the held level with 100 ps edges" \
+                "Vclk clk_a 0 pulse(0 $vddl 10n 100p 100p 9.9n 20n)" \
+                "Xclk clk clk_a vddl 0 sg13g2_buf_4" \
+                "* each logic pin drives a kit inverter besides its 20 ff" \
+                [rf::pin_loads] {*}$loads] "\n"]
+        }
+        default {
+            error "no cal mode $mode"
+        }
+    }
+}
 
-* quiet rf port, mixer input and pin loads
+proc cal::transient_deck {method mode} {
+    variable root
+    variable stop
+    set ic1 [join [lmap unit {1 2 3 4 5 6 7 8 9 10 11 12} {
+        format "@q.xdut.xanalog.xcore.xq1_%d.qnpn13g2\[ic\]" $unit
+    }] " + "]
+    set deck [join [list \
+        "gurwave trim, $mode rails, rf port terminated" \
+        ".include [rf::setting SIGNOFF_HEADER]" \
+        ".include [rf::netlist]" \
+        ".include $root/spice/gurwave.spice" \
+        {.model sar_trim_vvp d_cosim simulation="ivlng" sim_args=["./sar_trim_cosim.vvp"]} \
+        [drive $mode] {
+* quiet rf port and mixer input
 Rsource rf_in 0 50
 Rmixer rf_out 0 100
 Cmixer rf_out 0 25f
-} [rf::pin_loads] {
+
 XDUT rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
 + vcc vddl vref 0 gurwave
 
@@ -61,14 +116,15 @@ Ehalf target_drive 0 vref 0 0.005
 Vtarget target_drive target_top 0
 XRcopy target_top 0 0 rsil w=6.0e-6 l=128.2e-6 m=1 b=0 sw_et=1
 
-* damped trapezoidal integration, and gear only where it stops
-.options method=@method@ reltol=1e-3
+* damped trapezoidal integration, and gear only where it stops; the klu solver
+* takes about a fifth less time for the same trim
+.options method=@method@ reltol=1e-3 klu
 .save v(vddl) v(clk) v(xdut.rst_n) v(calib_done) v(code_out5) v(code_out4) v(code_out3)
 + v(code_out2) v(code_out1) v(code_out0) i(vtarget) v(xdut.xanalog.rep_c)
 + v(xdut.xanalog.xcore.replica_collector) i(vcc) i(vref)} \
         ".save [string map {" + " " "} $ic1]" \
         ".save v(xdut.xanalog.xcore.$rf::rsense.dt)" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "tran 0.1n 3u 0 1n" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "tran 0.1n [dict get $stop $mode] 0 1n" \
         "let ic1 = $ic1" \
         "let i_target = 100 * i(vtarget)" \
         "let rst_n = v(xdut.rst_n)" \
@@ -82,11 +138,14 @@ XRcopy target_top 0 0 rsil w=6.0e-6 l=128.2e-6 m=1 b=0 sw_et=1
     string map [list @method@ $method] $deck
 }
 
-proc cal::main {} {
+proc cal::main {{mode ramp}} {
     variable root
+    if {$mode ni {ramp held}} {
+        error "no cal mode $mode"
+    }
     set post::folder [rf::setting SIGNOFF_DIR]
 
-    set output [rf::simulate search [search_deck]]
+    set output [rf::simulate search [search_deck $mode]]
     set searched [rf::printed $output code]
     measure::report code_dc $searched
 
@@ -97,7 +156,7 @@ proc cal::main {} {
     # in runs where the other finished, so a stop under the first is run again
     # under gear, and both stopping fails the bench
     set retries 0
-    if {[catch {rf::simulate transient [transient_deck "trap xmu=0.4"]} message]} {
+    if {[catch {rf::simulate transient [transient_deck "trap xmu=0.4" $mode]} message]} {
         set channel [open [file join $post::folder transient.stderr.log] r]
         set notes [read $channel]
         close $channel
@@ -105,10 +164,13 @@ proc cal::main {} {
             error $message
         }
         puts stderr "transient stopped on a too small time step under damped trapezoidal integration, run again under gear"
-        rf::simulate transient_gear [transient_deck gear]
+        rf::simulate transient_gear [transient_deck gear $mode]
         set retries 1
     }
     measure::report transient_retries $retries
+    if {$mode eq "held"} {
+        done_before_raise [post::table cal.dat]
+    }
     set code [post::cal]
     post::rsense_rise
     measure::report code_distance_lsb [expr {abs($code - $searched)}]
@@ -135,8 +197,23 @@ proc cal::supply_figures {} {
     measure::report vref_load_ma [expr {1e3 * [measure::mean $times [measure::column $data vref_current] [expr {$end - 100e-9}] $end]}]
 }
 
+# the held case trims at the held rails only if calib_done rises before they
+# leave them
+proc cal::done_before_raise {data} {
+    variable raise_start
+    lassign [post::trim_edges $data] times level reset done
+    if {$done >= $raise_start} {
+        error "calib_done rose at [expr {1e9 * $done}] ns, not before the rails rise at [expr {1e9 * $raise_start}] ns"
+    }
+    return $done
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {cal::main} message]} {
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh benches/cal.tcl ?ramp|held?"
+        exit 2
+    }
+    if {[catch {cal::main {*}$argv} message]} {
         puts stderr $message
         exit 1
     }

@@ -41,10 +41,10 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.9p ad=2.9p ps=20.58u pd=20.58u"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l7 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1180 0 0 1 {name=l8 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 1180 0 0 1 {name=l8 sig_type=std_logic lab=pgm}
 C {lab_pin.sym} 1220 30 0 0 {name=l9 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1220 0 0 0 {name=l10 sig_type=std_logic lab=vcc}
-T {1:1 with mdio} 1240 40 0 0 0.2 0.2 {}
+T {1:1 with mdio, gate on the gate bus itself, so it follows every trial code with mdio} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=Mocas
 l=0.5u
 w=10u
@@ -54,10 +54,10 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.9p ad=2.9p ps=20.58u pd=20.58u"}
 C {lab_pin.sym} 1520 -30 0 0 {name=l11 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1480 0 0 1 {name=l12 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1480 0 0 1 {name=l12 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 1520 30 0 0 {name=l13 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1520 0 0 0 {name=l14 sig_type=std_logic lab=n2}
-T {holds n2 at rep_c} 1540 40 0 0 0.2 0.2 {}
+T {holds n2 at rep_c; its gate (vcg) at vcas during the trim and at vcc after it, which turns the leg off} 1540 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 220 0 0 {name=Mpn
 l=0.45u
 w=2u
@@ -66,11 +66,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {lab_pin.sym} 1220 190 0 0 {name=l15 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 1220 190 0 0 {name=l15 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 1180 220 0 1 {name=l16 sig_type=std_logic lab=cal_hv}
-C {lab_pin.sym} 1220 250 0 0 {name=l17 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 1220 250 0 0 {name=l17 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1220 220 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {gate switch, no charge dumped on pgm} 1240 260 0 0 0.2 0.2 {}
+T {cascode gate switch, vcas to vcg while cal_en is high; nothing switched touches pgm} 1240 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 220 0 0 {name=Mpp
 l=0.4u
 w=2u
@@ -79,13 +79,13 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
-C {lab_pin.sym} 1520 190 0 0 {name=l19 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 1520 190 0 0 {name=l19 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1480 220 0 1 {name=l20 sig_type=std_logic lab=swg}
-C {lab_pin.sym} 1520 250 0 0 {name=l21 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 1520 250 0 0 {name=l21 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 1520 220 0 0 {name=l22 sig_type=std_logic lab=vcc}
 T {other half of the switch} 1540 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 220 0 0 {name=Moff
-l=0.4u
+l=5u
 w=2u
 ng=1
 m=1
@@ -94,9 +94,9 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.58p ad=0.58p ps=4.58u pd=4.58u"}
 C {lab_pin.sym} 1820 190 0 0 {name=l23 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1780 220 0 1 {name=l24 sig_type=std_logic lab=offg}
-C {lab_pin.sym} 1820 250 0 0 {name=l25 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 1820 250 0 0 {name=l25 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 1820 220 0 0 {name=l26 sig_type=std_logic lab=vcc}
-T {turns on after the switch opens} 1840 260 0 0 0.2 0.2 {}
+T {turns on after the switch opens; long, so vcg ramps to vcc over a few hundred ns and the gate bus follows the leg turning off} 1840 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=Mup
 l=1.5u
 w=9u
@@ -363,17 +363,6 @@ C {lab_pin.sym} 7520 190 0 0 {name=l103 sig_type=std_logic lab=offg}
 C {lab_pin.sym} 7480 220 0 1 {name=l104 sig_type=std_logic lab=swg}
 C {lab_pin.sym} 7520 250 0 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7520 220 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1800 0 0 0 {name=Rk
-w=0.5u
-l=368u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1800 -30 0 1 {name=l107 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1800 30 0 0 {name=l108 sig_type=std_logic lab=sense}
-T {about 1 Mohm, defines n2 with the leg off and returns its current to sense} 1840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 8400 0 0 0 {name=Cw_rep_c
 model=cparasitic
 C=30f
@@ -388,13 +377,13 @@ spiceprefix=X}
 C {lab_pin.sym} 8700 -30 0 1 {name=l111 sig_type=std_logic lab=pgm}
 C {lab_pin.sym} 8700 30 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {gate bus} 8740 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 9000 0 0 0 {name=Cw_pgo
+C {sg13g2_pr/cap_cpara.sym} 9000 0 0 0 {name=Cw_vcg
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {lab_pin.sym} 9000 -30 0 1 {name=l113 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 9000 -30 0 1 {name=l113 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 9000 30 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {gate bus} 9040 40 0 0 0.2 0.2 {}
+T {cascode gate bus} 9040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 9300 0 0 0 {name=Cw_n2
 model=cparasitic
 C=10f

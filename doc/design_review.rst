@@ -116,7 +116,7 @@ First circuit
    * - 18
      - When cal_en fell, the mirror's cascode gate was kicked, rep_c fell to 0.41 V and the replica's cascode saturated for 191 ns at slow and -40 C, while Ic1 was read 200 ns after calib_done.
      - medium
-     - A regulated mirror holds rep_c near vcc minus 0.35 V, and cal_en only opens a switch on the output device's gate, so rep_c moved by less than 2 mV in a trial of the mirror alone. The cal bench reads Ic1 once rep_c and Ic1 have settled and prints rep_c's lowest value after calib_done.
+     - A regulated mirror holds rep_c near vcc minus 0.35 V, and cal_en turns the output leg off at its cascode's gate, which a long pull-up ramps to vcc over a few hundred nanoseconds, so rep_c dips about 40 to 55 mV. The cal bench reads Ic1 once rep_c and Ic1 have settled and prints rep_c's lowest value after calib_done.
      - project rows rep_c_floor and mirror_loop
    * - 19
      - The reference leg's pass device had 59 mV above Vdsat at slow, -40 C and 1.9 V, and a trim at 1.77 V moved Q1 by 1.1 to 1.6% at 2.1 V.
@@ -332,3 +332,8 @@ The project's own runs
      - low
      - None needed. In the first cycle after release every register's next value equals its reset value except the wait counter's lowest bit, so a late release in some registers only shortens the 8-cycle wait by one cycle. The flow times rst_n against a half-period bound, without a removal check.
      - logic bench (resets at 13 points of the search), flow bench
+   * - M
+     - Slow, 27 C: the output gate lagged the gate bus through the cal switch; code 48 against 40, Ic1 7.61% high.
+     - high
+     - Output gate on the gate bus; the leg switches at its cascode's gate.
+     - rows bias_error_room and bias_error_held_rails
