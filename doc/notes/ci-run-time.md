@@ -16,3 +16,7 @@ The chain's remaining time is mostly in the tone window, where a pulse source fo
 ## Run time now
 
 With the shunt and gmin stepping, damped trapezoidal integration in the cal transient and trapezoidal integration in the chain, the whole CI run on a clean clone took 28 minutes for commit 6a09c93 (while three other jobs shared the machine) and 27 minutes for commit 90fd0e9, which added the model, logic and flow benches and the three faults' runs, and 20 minutes for commit 5e08c4b, with the core redrawn and its wiring in the netlist. The sign-off of gurwave's rows took 1524 s of it, most of it in the 67 cal transients.
+
+## Processor time
+
+.ci/run now prints its processor time beside its wall time (bash's `times` for every command it waited for). The CI run of commit f6145f1, which added the cal bench at slow and 27 C and the held-rail cal_held bench and runs the cal transient and the chain deck under the klu solver, took 60 minutes on 8 cores and 431 minutes of processor time, against the 228 minutes and about 30 minutes wall that earlier runs on this machine were reported to take. Each cal transient took 220 to 350 s in it and each chain run about 650 s, where the same decks had taken about 90 to 110 s and 230 to 260 s alone on an earlier day. To see whether the circuit or the machine had changed, the cal transient deck of that run at tt and -40 C was run alone three times at once on the same machine: 267 s with the new sense mirror under klu, 310 s with it under the default sparse solver, and 284 s with the previous sense mirror under the sparse solver. So the new mirror costs about a tenth under the sparse solver, klu wins that back and more, and most of the doubling is the machine's speed on that day, which this note cannot separate further. The aim of under about 180 minutes of processor time is not met by that run; the cal and chain transients are still where the time goes.
