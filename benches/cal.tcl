@@ -40,20 +40,18 @@ proc cal::search_deck {mode} {
         ".control" {*}$rails [rf::search] ".endc" ".end"] "\n"
 }
 
-# the rails, vref, the clock and the logic pins' loads of each mode
+# the rails, the clock and the logic pins' loads of each mode
 proc cal::drive {mode} {
     variable raise_start
     variable raise_end
     switch -- $mode {
         ramp {
             return [join [list {
-* rails ramp in 100 ns through 0.2 ohm, vref steady behind 10 ohm
+* rails ramp in 100 ns through 0.2 ohm
 Vcc vcc_s 0 pwl(0 0 100n {vdd})
 Rcc vcc_s vcc 0.2
 Vdl vddl_s 0 pwl(0 0 100n {vddl})
 Rdl vddl_s vddl 0.2
-Vref vref_s 0 1.2
-Rref vref_s vref 10
 
 * 50 mhz clock, vddl swing, 100 ps edges, 50 ohm source
 Vclk clk_s 0 pulse(0 {vddl} 10n 100p 100p 9.9n 20n)
@@ -75,8 +73,6 @@ Rclk clk_s clk 50
                 "Rcc vcc_s vcc 0.2" \
                 "Vdl vddl_s 0 pwl(0 0 1u $vddl $raise_start $vddl $raise_end {vddl})" \
                 "Rdl vddl_s vddl 0.2" \
-                "Vref vref_s 0 1.2" \
-                "Rref vref_s vref 10" \
                 "* 50 mhz clock from a kit buffer on vddl, its input at the held level with 100 ps edges" \
                 "Vclk clk_a 0 pulse(0 $vddl 10n 100p 100p 9.9n 20n)" \
                 "Xclk clk clk_a vddl 0 sg13g2_buf_4" \
@@ -102,6 +98,10 @@ proc cal::transient_deck {method mode} {
         ".include $root/spice/gurwave.spice" \
         {.model sar_trim_vvp d_cosim simulation="ivlng" sim_args=["./sar_trim_cosim.vvp"]} \
         [drive $mode] {
+* vref steady behind 10 ohm
+Vref vref_s 0 1.2
+Rref vref_s vref 10
+
 * quiet rf port and mixer input
 Rsource rf_in 0 50
 Rmixer rf_out 0 100
@@ -117,7 +117,7 @@ Vtarget target_drive target_top 0
 XRcopy target_top 0 0 rsil w=6.0e-6 l=128.2e-6 m=1 b=0 sw_et=1
 
 * damped trapezoidal integration, and gear only where it stops; the klu solver
-* takes about a fifth less time for the same trim
+* for run time (note on the ci run's time)
 .options method=@method@ reltol=1e-3 klu
 .save v(vddl) v(clk) v(xdut.rst_n) v(calib_done) v(code_out5) v(code_out4) v(code_out3)
 + v(code_out2) v(code_out1) v(code_out0) i(vtarget) v(xdut.xanalog.rep_c)
@@ -140,7 +140,8 @@ XRcopy target_top 0 0 rsil w=6.0e-6 l=128.2e-6 m=1 b=0 sw_et=1
 
 proc cal::main {{mode ramp}} {
     variable root
-    if {$mode ni {ramp held}} {
+    variable stop
+    if {![dict exists $stop $mode]} {
         error "no cal mode $mode"
     }
     set post::folder [rf::setting SIGNOFF_DIR]

@@ -43,7 +43,7 @@ XDUT rf_in rf_out clk calib_done code_out5 code_out4 code_out3 code_out2 code_ou
 * trapezoidal integration, which adds no damping of its own to the tone; gear
 * stopped slow at -40 c on a too small step in a q1 unit during the ramp, and
 * damped trapezoidal integration read the tone 0.3 to 0.6 db low there; the
-* klu solver takes about a tenth less time for the same gain and power
+* klu solver for run time (note on the ci run's time)
 .options method=trap reltol=1e-3 klu
 .save v(vddl) v(calib_done) v(tone) v(rf_out) v(vcc_s) i(vcc) v(vddl_s) i(vdl)
 + v(code_out5) v(code_out4) v(code_out3) v(code_out2) v(code_out1) v(code_out0)
