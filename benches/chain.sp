@@ -18,7 +18,7 @@ Rclk clk_s clk 50
 * -40 dbm available: 6.325 mv open circuit behind 50 ohm
 * the tone starts at a fixed time, which the post-processor holds to at least
 * 100 ns after calib_done
-.param tone_start=3.4u
+.param tone_start=3.5u
 Vtone tone 0 sin(0 6.325m 60.5g {tone_start})
 Rsource tone rf_in 50
 
@@ -56,7 +56,7 @@ set wr_vecnames
 listing e > listing.txt
 shell tclsh $ROOT/scripts/rsense.tcl listing.txt xdut.xanalog.xcore xdut.xanalog.sense rsense.cmd
 source rsense.cmd
-tran 0.5p 3.4025u 0 1n
+tran 0.5p 3.5025u 0 1n
 wrdata chain.dat v(calib_done) v(vddl) v(tone) v(rf_out) v(vcc_s) i(vcc) v(vddl_s) i(vdl)
 .endc
 .end

@@ -90,7 +90,7 @@ Operation
 
 On a ramp that reaches the operating range, the power-on reset holds the trim logic until vcc is above 1.80 V, vddl above 1.00 V and vref present, then releases it. A fast ramp that stops just below 1.80 V can release it briefly before it reasserts, and the search starts again at the next release. The search waits 8 clock cycles, then decides one bit every 12 cycles from the MSB, keeping a bit only while the sensed replica current stays below the target. It then lowers cal_en, which turns on the DAC's half-LSB cell and turns off the sense mirror's output leg, and asserts calib_done about 81 cycles after the reset's release, which also stops the comparator's clock. The code is held until the next power-up. A search that ends at code 0 or 63 still asserts calib_done, with the railed code on the pins.
 
-The RF figures are taken at the code that a DC search of the same six decisions reaches. The clocked trim ends within one code of that search at -40 and 85 C at every corner (row trim_agreement), at 27 C at the slow corner (row trim_agreement_room), and at slow and 85 C when the trim is made with the rails held at 1.83 V and 1.10 V (row trim_agreement_held_rails).
+The RF figures are taken at the code that a DC search of the same six decisions reaches. The clocked trim ends within one code of that search at -40 and 85 C at every corner (row trim_agreement), at 27 C at the slow corner (row trim_agreement_room), and at slow and 85 C when the trim is made with the rails held at 1.82 V and 1.10 V (row trim_agreement_held_rails).
 
 .. image:: plots/trim.png
    :alt: trim code, calib_done and the first-stage current against time at tt and 85 C

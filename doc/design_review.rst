@@ -337,3 +337,8 @@ The project's own runs
      - high
      - Output gate on the gate bus; the leg switches at its cascode's gate.
      - rows bias_error_room and bias_error_held_rails
+   * - N
+     - Slow, 1 ms ramp, mismatch: one sample in 30 never released the reset at 27 and 85 C.
+     - high
+     - 8 against 32 HBT units, degenerated mirror, larger comparator pair; release waits for vbg.
+     - rows startup_mismatch_edges, startup_mismatch_vcc, startup_mismatch_spread

@@ -279,6 +279,36 @@ proc post::release {data} {
     }
 }
 
+# the power-on reset with mismatch (benches/startup.tcl): the edges of rst_n
+# on the ramp to the corner's rails, where only its release may appear, and
+# the rails at its first rise there and on vcc's ramp past the range
+proc post::startup {} {
+    set ramp [table startup_ramp.dat]
+    set edges [reset_edges $ramp]
+    measure::report reset_edges $edges
+    if {$edges > 0} {
+        lassign [release $ramp] vcc vddl
+        measure::report vcc_release_v $vcc
+        measure::report vddl_release_v $vddl
+    }
+    measure::report vcc_release_high_v [lindex [release [table startup_high.dat]] 0]
+}
+
+# how many times rst_n crosses half of vddl, either way, once vddl is above
+# 0.3 V
+proc post::reset_edges {data} {
+    set edges 0
+    set previous {}
+    foreach reset [measure::column $data v(rst_n)] logic [measure::column $data v(vddl)] {
+        set high [expr {$logic >= 0.3 && $reset >= 0.5 * $logic}]
+        if {$previous ne {} && $high != $previous} {
+            incr edges
+        }
+        set previous $high
+    }
+    return $edges
+}
+
 proc post::text {name} {
     variable folder
     measure::read_text [file join $folder $name]

@@ -102,7 +102,7 @@ The project needs the `signoff` command of this machine, which runs every bench 
 | rtl | the trim logic sar_trim and its d_cosim wrapper |
 | flow | the OpenROAD flow's configuration, SDC, track and routing settings, and the timing session of the routed trim logic |
 | model | the Verilog-A model of gain, noise and match |
-| benches | the sign-off benches: sparam, noise and esd (a Tcl command bench with the DC search), cal and cal_held (one Tcl command bench, the DC search and then the clocked trim, after a 100 ns ramp or at held low rails), chain, por, trip, refloop, coupler, model (the fitted Verilog-A model against the transistors), model_codes (the same at every trim code, for make model-codes, no row), logic (the self-checking testbench of sar_trim around a model of the DAC, replica and comparator, and its reset test, both in Icarus), flow (the trim logic through OpenROAD), supply (the supply crossing), and core for lna_core's own configuration |
+| benches | the sign-off benches: sparam, noise and esd (a Tcl command bench with the DC search), cal and cal_held (one Tcl command bench, the DC search and then the clocked trim, after a 100 ns ramp or at held low rails), chain, por, por_mismatch (the reset alone with mismatch on the slow ramp and on vcc ramped past the range), trip, refloop, coupler, model (the fitted Verilog-A model against the transistors), model_codes (the same at every trim code, for make model-codes, no row), logic (the self-checking testbench of sar_trim around a model of the DAC, replica and comparator, and its reset test, both in Icarus), flow (the trim logic through OpenROAD), supply (the supply crossing), and core for lna_core's own configuration |
 | scripts | the figure computations, the model's fit, sweep and code records, the flow's report readers, the crossing runs, the datasheet's tables and plots, in Tcl |
 | tests | tcltest cases of the figure computations, the fit, the report readers and the datasheet's tables, on inputs of known answer; and the planted faults (coupler ports swapped, an inductor slip in match_mid, a replica emitter off its ballast in the drawing, a trim bit decided on the wrong comparator polarity) |
 | doc | the datasheet, the design review, the crossing and model records, and the notes on design failures |
