@@ -88,7 +88,7 @@ Every figure below holds at three corners: tt at 27 C and nominal rails, slow (s
 Operation
 ---------
 
-On a ramp that reaches the operating range, the power-on reset holds the trim logic until vcc is above 1.80 V, vddl above 1.00 V and vref present, then releases it. A fast ramp that stops just below 1.80 V can release it briefly before it reasserts, and the search starts again at the next release. The search waits 8 clock cycles, then decides one bit every 12 cycles from the MSB, keeping a bit only while the sensed replica current stays below the target. It then lowers cal_en, which turns on the DAC's half-LSB cell and turns off the sense mirror's output leg, and asserts calib_done about 81 cycles after the reset's release, which also stops the comparator's clock. The code is held until the next power-up. A search that ends at code 0 or 63 still asserts calib_done, with the railed code on the pins.
+On a ramp that reaches the operating range, the power-on reset holds the trim logic until vcc and vddl are above their rising points, vref is present and the reset's own reference is up, then releases it after a delay of a few hundred nanoseconds. In the CI run of commit f481a3d, without mismatch, the rising points were 1.78 to 1.80 V on vcc and 1.00 to 1.01 V on vddl on a 1 ms ramp over every corner and temperature (bench por). In the same run's fixed-seed mismatch run at the slow corner, 30 samples at each of -40, 27 and 85 C (bench por_mismatch), the reset released once in every sample; vcc at release on the 1 ms ramp to 1.9 V and 1.14 V lay between 1.761 and 1.825 V, with a mean of 1.798 to 1.801 V and a standard deviation of 10.9 to 16.1 mV at each temperature, and vddl was then 1.057 to 1.095 V, so vcc decided every release there and the vddl detector's own spread was not measured. With vcc ramped on to 2.1 V and vddl at 1.26 V, the highest release was 1.838 V, and the mean plus three standard deviations 1.859 V (slow and 85 C). A fast ramp that stops just below vcc's rising point can release the reset briefly before it reasserts, and the search starts again at the next release. The search waits 8 clock cycles, then decides one bit every 12 cycles from the MSB, keeping a bit only while the sensed replica current stays below the target. It then lowers cal_en, which turns on the DAC's half-LSB cell and turns off the sense mirror's output leg, and asserts calib_done about 81 cycles after the reset's release, which also stops the comparator's clock. The code is held until the next power-up. A search that ends at code 0 or 63 still asserts calib_done, with the railed code on the pins.
 
 The RF figures are taken at the code that a DC search of the same six decisions reaches. The clocked trim ends within one code of that search at -40 and 85 C at every corner (row trim_agreement), at 27 C at the slow corner (row trim_agreement_room), and at slow and 85 C when the trim is made with the rails held at 1.82 V and 1.10 V (row trim_agreement_held_rails).
 

@@ -96,10 +96,33 @@ proc datasheet::values {spec} {
     }
     set result [dict create]
     foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] name where value unit netlist
+        set fields [csv_fields $line]
+        if {[llength $fields] != 5} {
+            error "values.csv line of [llength $fields] fields: $line"
+        }
+        lassign $fields name where value unit netlist
         dict lappend result $name [list $where $value $netlist]
     }
     return $result
+}
+
+# the fields of one csv line; a field in double quotes may hold commas, and
+# two double quotes inside it stand for one (a statistic row's where does)
+proc datasheet::csv_fields {line} {
+    set fields {}
+    while 1 {
+        if {[regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $line -> quoted comma rest]} {
+            lappend fields [string map {{""} {"}} $quoted]
+        } elseif {[regexp {^([^,"]*)(,|$)(.*)$} $line -> plain comma rest]} {
+            lappend fields $plain
+        } else {
+            error "unread csv line: $line"
+        }
+        if {$comma eq ""} {
+            return $fields
+        }
+        set line $rest
+    }
 }
 
 proc datasheet::typical {entries} {

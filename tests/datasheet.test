@@ -42,4 +42,22 @@ test values-garbled {a values file of other columns fails} -body {
     datasheet::values $folder
 } -returnCodes error -match glob -result {values.csv has the columns*}
 
+test values-quoted-where {a quoted where that holds a comma stays one field, in either place of the file} -body {
+    set folder [makeDirectory quoted_values]
+    makeFile "row,where,value,unit,netlist\nspread,\"slow temp=85, 3sigma of 30 samples\",1.8585,V,schematic\nspread,slow temp=27,1.7,V,schematic" values.csv $folder
+    dict get [datasheet::values $folder] spread
+} -result {{{slow temp=85, 3sigma of 30 samples} 1.8585 schematic} {{slow temp=27} 1.7 schematic}}
+
+test values-unclosed-quote {a line with an unclosed quote fails} -body {
+    set folder [makeDirectory unclosed_values]
+    makeFile "row,where,value,unit,netlist\nspread,\"slow temp=85, 1.8585,V,schematic" values.csv $folder
+    datasheet::values $folder
+} -returnCodes error -match glob -result {unread csv line*}
+
+test values-short-line {a line of four fields fails} -body {
+    set folder [makeDirectory short_values]
+    makeFile "row,where,value,unit,netlist\ns21,tt,3,dB" values.csv $folder
+    datasheet::values $folder
+} -returnCodes error -match glob -result {values.csv line of 4 fields*}
+
 cleanupTests

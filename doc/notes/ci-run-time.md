@@ -20,3 +20,5 @@ With the shunt and gmin stepping, damped trapezoidal integration in the cal tran
 ## Processor time
 
 .ci/run now prints its processor time beside its wall time (bash's `times` for every command it waited for). The CI run of commit f6145f1, which added the cal bench at slow and 27 C and the held-rail cal_held bench and runs the cal transient and the chain deck under the klu solver, took 60 minutes on 8 cores and 431 minutes of processor time, against the 228 minutes and about 30 minutes wall that earlier runs on this machine were reported to take. Each cal transient took 220 to 350 s in it and each chain run about 650 s, where the same decks had taken about 90 to 110 s and 230 to 260 s alone on an earlier day. To see whether the circuit or the machine had changed, the cal transient deck of that run at tt and -40 C was run alone three times at once on the same machine: 267 s with the new sense mirror under klu, 310 s with it under the default sparse solver, and 284 s with the previous sense mirror under the sparse solver. So the new mirror costs about a tenth under the sparse solver, klu wins that back and more, and most of the doubling is the machine's speed on that day, which this note cannot separate further. The aim of under about 180 minutes of processor time is not met by that run; the cal and chain transients are still where the time goes.
+
+The CI run of commit f481a3d, which added the por_mismatch bench (90 short runs of the reset alone at the slow corner), 20 more HBTs in the reset and 0.1 us before the chain's tone, took 27 minutes on 8 cores and 203 minutes of processor time, on a day when the machine ran faster: a cal transient at tt and 27 C, run by signoff sim alone on the same day, took about 105 s, against 267 s at tt and -40 C in the trials above. The aim of about 180 minutes is still not met, and the cal and chain transients are still the part to cut.

@@ -47,3 +47,7 @@ Under gear at reltol 1e-4, 3 to 4 of 270 mismatch runs (before and after the cha
 ## Not run
 
 The crossing record (make crossings) and the supply crossing were not rerun on the new reset. The DC sweeps, the group breakdowns and the ramps between 100 ns and 30 us above were run on the reset alone by scripts outside the project; no bench holds them, and none of them had mismatch except the DC sweeps and the breakdowns.
+
+## CI run
+
+The CI run of commit f481a3d (27 minutes, 203 minutes of processor time) met the three new rows: one edge in each of the 90 runs, the highest release 1.838 V on the 2.1 V ramp (slow, 85 C, sample 10), the mean plus three standard deviations 1.859 V; 2 of the 90 runs were run again under trapezoidal integration. Without mismatch the por bench released at 1.78 to 1.80 V and 1.00 to 1.01 V on the 1 ms ramp. bias_error_low_rails read 0.91%, bias_error_held_rails 1.23% and trim_agreement_held_rails 0 LSB; the worst mismatch sample of the trim was 4.36% (tt, sample 8, one code above the DC search), against 4.41% in the run before, with the draws of every block moved by the reset's new devices.
