@@ -234,6 +234,63 @@ test por-missing-order {a missing order fails} -body {
     figures por [staged [lrange $por_files 0 end-2]]
 } -returnCodes error -match glob -result {missing data file*}
 
+# the reset with mismatch: a ramp case and a high case, staged under the
+# names that benches/startup.tcl writes
+proc startup_stage {ramp high} {
+    global cases
+    set files {}
+    if {$ramp ne ""} {
+        lappend files [file join $cases startup $ramp] startup_ramp.dat
+    }
+    if {$high ne ""} {
+        lappend files [file join $cases startup $high] startup_high.dat
+    }
+    staged $files
+}
+
+test startup-once {one release: one edge, the rails at it, and the release on the high ramp} -body {
+    set result [figures startup [startup_stage ramp_once.dat high.dat]]
+    list [dict get $result reset_edges] \
+        [near [dict get $result vcc_release_v] 1.808 1e-4] \
+        [near [dict get $result vddl_release_v] 1.0845 1e-4] \
+        [near [dict get $result vcc_release_high_v] 1.8485 1e-4]
+} -result {1 1 1 1}
+
+test startup-low-logic-rail {rst_n that follows vddl below 0.3 V is not an edge} -body {
+    dict get [figures startup [startup_stage ramp_once.dat high.dat]] reset_edges
+} -result 1
+
+test startup-never {a reset that never releases gives no edge and no release rails} -body {
+    set result [figures startup [startup_stage ramp_never.dat high.dat]]
+    list [dict get $result reset_edges] [dict exists $result vcc_release_v] [dict exists $result vddl_release_v]
+} -result {0 0 0}
+
+test startup-reasserted {a release that falls again is two edges, with the rails of the first rise} -body {
+    set result [figures startup [startup_stage ramp_reasserted.dat high.dat]]
+    list [dict get $result reset_edges] [near [dict get $result vcc_release_v] 1.711 1e-4]
+} -result {2 1}
+
+test startup-glitch {rst_n high above 0.3 V of vddl before the release counts, the release after it too, and the rails are read at the first rise} -body {
+    set result [figures startup [startup_stage ramp_glitch.dat high.dat]]
+    list [dict get $result reset_edges] [near [dict get $result vcc_release_v] 0.48676 1e-4]
+} -result {3 1}
+
+test startup-high-never {no release on the high ramp fails} -body {
+    figures startup [startup_stage ramp_once.dat high_never.dat]
+} -returnCodes error -match glob -result {no rise*}
+
+test startup-missing-high {a missing high run fails} -body {
+    figures startup [startup_stage ramp_once.dat ""]
+} -returnCodes error -match glob -result {*startup_high.dat*}
+
+test startup-missing-column {a run without rst_n's column fails} -body {
+    set channel [open [file join $cases startup ramp_once.dat] r]
+    set lines [lmap line [split [string trim [read $channel]] "\n"] {join [lreplace [regexp -all -inline {\S+} $line] 3 3] " "}]
+    close $channel
+    set stripped [makeFile [join $lines "\n"] startup_ramp_stripped.dat $scratch]
+    figures startup [staged [list $stripped startup_ramp.dat [file join $cases startup high.dat] startup_high.dat]]
+} -returnCodes error -match glob -result {*v(rst_n)*}
+
 test worst-both-orders {worst of unequal values in either order} -body {
     list [measure::worst max {1 2}] [measure::worst max {2 1}] [measure::worst min {1 2}] [measure::worst min {2 1}]
 } -result {2 2 1 1}
